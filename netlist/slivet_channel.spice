@@ -1,0 +1,29 @@
+.subckt slivet_channel vdd vss vref trip0 trip1 trip2 trip3 trim0 trim1 trim2 trim3 trim4 test_en tsel ot test
+
+* sensing core
+xcore vdd vss vtemp ready ib_gain ib_comp ib_test slivet_core
+
+* gain stage and trim
+xgain vdd vss vref vtemp vamp ib_gain trim0 trim1 trim2 trim3 trim4 slivet_gain
+
+* trip string and comparator
+xtripdac vdd vss vref vtrip trip0 trip1 trip2 trip3 slivet_tripdac
+xcomp vdd vss vtrip vamp ib_comp clr ot slivet_comp
+
+* clear while the core settles
+xready ready vss vss vdd vdd clr sky130_fd_sc_hd__inv_1
+
+* test buffer
+xtestbuf vdd vss vtemp vamp test ib_test test_en tsel slivet_testbuf
+
+* estimated wire loads, 350 um macro, metal 2 and 3 at about 0.15 fF/um
+cw_vtemp vtemp vss 40f
+cw_vamp vamp vss 60f
+cw_vtrip vtrip vss 30f
+cw_ib_gain ib_gain vss 30f
+cw_ib_comp ib_comp vss 30f
+cw_ib_test ib_test vss 40f
+cw_clr clr vss 10f
+cw_ot ot vss 20f
+cw_test test vss 50f
+.ends slivet_channel

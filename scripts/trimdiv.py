@@ -1,0 +1,118 @@
+#!/usr/bin/env python3
+"""Type out the trim divider of slivet_gain: the 32-tap res_high_po string from vref and its tap tree.
+
+The subcircuit slivet_gain_trimdiv is written into netlist/slivet_gain.spice in place of the one
+already there. Change the values below and rerun to move the taps.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+VREF = 1.2
+CURRENT = 1.0e-6
+NOMINAL = 0.725
+STEP = 1.32e-3
+TAPS = 32
+NOMINAL_CODE = 16
+SEGMENT = 50e3
+END_WIDTH = 0.35
+STEP_WIDTH = 1.41
+
+# res_high_po at tt, 27 C, as the kit's model computes it
+SHEET = 325.0
+HEAD = 345.8312
+
+LEVELS = TAPS.bit_length() - 1
+START = "* trim divider, typed out by scripts/trimdiv.py"
+END = ".ends slivet_gain_trimdiv"
+
+
+def resistor_length(resistance, width):
+    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0)
+    head = HEAD / (effective + 0.1558)
+    return round((resistance - head) * effective / SHEET - 0.247, 2)
+
+
+def resistor(name, a, b, width, length):
+    return f"XR{name} {a} {b} vss sky130_fd_pr__res_high_po w={width:g} l={length:g}"
+
+
+def fet(name, drain, gate, source, bulk, kind, width, length, note):
+    area = round(width * 0.29, 4)
+    perimeter = round(2 * (width + 0.29), 4)
+    return (f"XM{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width:g} l={length:g} "
+            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} $ {note}")
+
+
+def end(label, start, finish, total):
+    count = max(1, round(total / SEGMENT))
+    length = resistor_length(total / count, END_WIDTH)
+    nodes = [start] + [f"{label}{k}" for k in range(1, count)] + [finish]
+    lines = [f"\n* {label} end, {count} x {total / count / 1e3:.2f} kohm"]
+    return lines + [resistor(f"{label}{k}", nodes[k], nodes[k + 1], END_WIDTH, length) for k in range(count)]
+
+
+def string():
+    top_tap = NOMINAL + NOMINAL_CODE * STEP
+    bottom_tap = NOMINAL - (TAPS - 1 - NOMINAL_CODE) * STEP
+    length = resistor_length(STEP / CURRENT, STEP_WIDTH)
+    steps = [f"\n* steps, {STEP / CURRENT / 1e3:.2f} kohm"]
+    steps += [resistor(f"step{k}", f"tap{k}", f"tap{k + 1}", STEP_WIDTH, length) for k in range(TAPS - 1)]
+    top = end("top", "vref", "tap0", (VREF - top_tap) / CURRENT)
+    bottom = end("bottom", f"tap{TAPS - 1}", "vss", bottom_tap / CURRENT)
+    return top + steps + bottom
+
+
+def tree():
+    lines = ["\n* trim complements"]
+    for bit in range(LEVELS):
+        lines.append(fet(f"inv{bit}p", f"trimb{bit}", f"trim{bit}", "vdd", "vdd", "pfet_01v8", 0.84, 0.5,
+                         "static only, vt 0.99 at l 0.5, 27 C keeps leakage low at 150 C"))
+        lines.append(fet(f"inv{bit}n", f"trimb{bit}", f"trim{bit}", "vss", "vss", "nfet_01v8", 0.42, 0.5,
+                         "static only, vt 0.62 at l 0.5, 27 C"))
+    inputs = [f"tap{k}" for k in range(TAPS)]
+    for bit in range(LEVELS):
+        last = bit == LEVELS - 1
+        outputs = ["tap"] if last else [f"sel{bit}_{k}" for k in range(len(inputs) // 2)]
+        lines.append(f"\n* tree level {bit}")
+        for k, node in enumerate(outputs):
+            for high, source in enumerate(inputs[2 * k: 2 * k + 2]):
+                ngate, pgate = (f"trim{bit}", f"trimb{bit}") if high else (f"trimb{bit}", f"trim{bit}")
+                name = f"{bit}_{2 * k + high}"
+                lines.append(fet(f"n{name}", node, ngate, source, "vss", "nfet_01v8", 0.84, 0.15,
+                                 "gate load only, vt 0.73 at l 0.15, 27 C"))
+                lines.append(fet(f"p{name}", node, pgate, source, "vdd", "pfet_01v8_lvt", 0.84, 0.35,
+                                 "gate load only, vt 0.35 at l 0.35, 27 C"))
+        inputs = outputs
+    return lines
+
+
+def subcircuit():
+    ports = " ".join(["vdd", "vss", "vref", "tap"] + [f"trim{bit}" for bit in range(LEVELS)])
+    body = [START, f".subckt slivet_gain_trimdiv {ports}"] + string() + tree() + ["", END]
+    return "\n".join(body) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--netlist", default=str(Path(__file__).resolve().parent.parent / "netlist" / "slivet_gain.spice"))
+    parser.add_argument("--stdout", action="store_true", help="print the subcircuit instead of writing it")
+    args = parser.parse_args()
+    text = subcircuit()
+    if args.stdout:
+        sys.stdout.write(text)
+        return 0
+    path = Path(args.netlist)
+    old = path.read_text()
+    if START not in old or END not in old:
+        sys.stderr.write(f"{path} holds no slivet_gain_trimdiv block to replace\n")
+        return 1
+    head, rest = old.split(START, 1)
+    tail = rest.split(END, 1)[1].lstrip("\n")
+    path.write_text(head + text + ("\n" + tail if tail else ""))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
