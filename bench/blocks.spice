@@ -1,0 +1,25 @@
+* channel blocks wired as in slivet_channel, with the vtemp wire split at each input for loop-gain injection
+
+xcore vdd 0 vtemp ready ib_gain ib_comp ib_test slivet_core
+xgain vdd 0 vref vtemp_gain vamp ib_gain trim0 trim1 trim2 trim3 trim4 slivet_gain
+xtripdac vdd 0 vref vtrip trip0 trip1 trip2 trip3 slivet_tripdac
+xcomp vdd 0 vtrip vamp ib_comp clr ot slivet_comp
+xready ready 0 0 vdd vdd clr sky130_fd_sc_hd__inv_1
+xtestbuf vdd 0 vtemp_buffer vamp test ib_test test_en tsel slivet_testbuf
+
+* wire loads as in slivet_channel
+cw_vtemp vtemp 0 40f
+cw_vamp vamp 0 60f
+cw_vtrip vtrip 0 30f
+cw_ib_gain ib_gain 0 30f
+cw_ib_comp ib_comp 0 30f
+cw_ib_test ib_test 0 40f
+cw_clr clr 0 10f
+cw_ot ot 0 20f
+cw_test test 0 50f
+
+vreference vref_source 0 dc {vref} ac 0
+rreference vref_source vref 100
+rtester test 0 100k
+ctester test 0 50p
+cot ot 0 100f
