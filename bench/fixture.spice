@@ -1,12 +1,15 @@
 * channel with its pins, for the channel-level benches
 
+* nodes held only by leakage take many newton steps under the hsa behaviour; the default limits fall back to gmin stepping at every sweep point
+.option itl1=2000 itl2=2000
+
 .include ../netlist/slivet_channel.spice
 .include constants.spice
 
 xch vdd 0 vref trip0 trip1 trip2 trip3 trim0 trim1 trim2 trim3 trim4 test_en tsel ot test slivet_channel
 
 * reference through the PMIC's output resistance
-vreference vref_source 0 dc {vref}
+vreference vref_source 0 dc {vref} ac 0
 rreference vref_source vref 100
 
 * logic pins through the driver's 1 kohm

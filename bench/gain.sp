@@ -1,6 +1,7 @@
 Slivet gain: gain-stage output range at the end codes and the trim step at 27 C
 
 .include fixture.spice
+.include nodeset.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0

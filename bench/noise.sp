@@ -1,6 +1,7 @@
 Slivet noise: noise at the comparator input, 1 Hz to 1 MHz, estimated from .noise
 
 .include fixture.spice
+.include nodeset.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
@@ -16,11 +17,11 @@ vtrip2 trip2_drive 0 dc 0
 vtrip3 trip3_drive 0 dc 0
 
 .control
-save v(xch.vamp)
 dc temp 22 32 1
 let slope = (v(xch.vamp)[10] - v(xch.vamp)[0]) / 10
 set slope_text = "$&slope"
 
+alter @vreference[acmag] = 1
 noise v(xch.vamp, xch.vtrip) vreference dec 20 1 1meg
 setplot noise2
 let rms_v = onoise_total

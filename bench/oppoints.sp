@@ -1,6 +1,7 @@
 Slivet oppoints: equilibrium points of the core loop, forced at the cell's gate node and swept
 
 .include fixture.spice
+.include nodeset.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
@@ -20,7 +21,7 @@ vforce xch.xcore.g 0 dc 0
 
 .control
 save i(vforce)
-dc vforce 0 $&vdd_corner 2m
+dc vforce 0 $&vdd_corner 10m
 let supplied = -i(vforce)
 wrdata oppoints.dat supplied
 .endc

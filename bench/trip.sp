@@ -1,6 +1,7 @@
-Slivet trip: rising and falling trip temperature of every code after the 27 C trim
+Slivet trip: rising and falling trip temperature of each code after the 27 C trim
 
 .include fixture.spice
+.include nodeset_hot.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
@@ -15,22 +16,88 @@ vtrip1 trip1_drive 0 dc 0
 vtrip2 trip2_drive 0 dc 0
 vtrip3 trip3_drive 0 dc 0
 
+* A second comparator watches the same vtrip and vamp from the tripped state, because every
+* point of a dc sweep starts from the node sets: the channel's own comparator starts untripped
+* and gives the rising trip, this one gives the release. Its bias is a copy of the core's ib outputs.
+xrelease vdd 0 xch.vtrip xch.vamp ib_release xch.clr ot_release slivet_comp
+xreleasea release_source xch.xcore.pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreleaseb release_source xch.xcore.pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreleasec ib_release xch.xcore.vcp release_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cot_release ot_release 0 120f
+.nodeset v(xrelease.second)=1.6 v(xrelease.secondb)=0 v(xrelease.trip)=1.6 v(xrelease.tripb)=0 v(ot_release)=1.6 v(xrelease.left)=0
+
+.csparam mismatch = {MC_MM_SWITCH}
+
 .include trim.spice
 
-* heat from well below release to above the trip, then cool back
+* Each code is bisected, 12 points for the trip and 12 for the release; the mismatch
+* runs take codes 0, 8 and 15 only.
 .control
-save v(ot)
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+save ot ot_release
+if mismatch > 0
+  set codes = ( 0 8 15 )
+else
+  set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+end
+setplot new
+set keep = $curplot
+let half = vdd_corner / 2
+foreach code $codes
   alter vtrip0 dc = vdd_corner * ($code - 2 * floor($code / 2))
   alter vtrip1 dc = vdd_corner * (floor($code / 2) - 2 * floor($code / 4))
   alter vtrip2 dc = vdd_corner * (floor($code / 4) - 2 * floor($code / 8))
   alter vtrip3 dc = vdd_corner * floor($code / 8)
-  let cold = 69 + 4 * $code
-  let hot = 93 + 4 * $code
-  dc temp $&cold $&hot 0.1
-  wrdata trip_rise{$code}.dat v(ot)
-  dc temp $&hot $&cold -0.1
-  wrdata trip_fall{$code}.dat v(ot)
+  let nominal = 85 + 4 * $code
+
+  foreach side 0 1
+    if $side = 0
+      let low = nominal - 8
+      let high = nominal + 8
+    else
+      let low = nominal - 20
+      let high = nominal
+    end
+    let record_t = vector(12)
+    let record_v = vector(12)
+    let k = 0
+    while k < 12
+      if k = 0
+        let point = low
+      else
+        if k = 1
+          let point = high
+        else
+          let point = (low + high) / 2
+        end
+      end
+      set temp_point = "$&point"
+      dc temp $temp_point $temp_point 1
+      if $side = 0
+        let level = v(ot)
+      else
+        let level = v(ot_release)
+      end
+      set level_point = "$&level"
+      setplot $keep
+      let record_t[k] = $temp_point
+      let record_v[k] = $level_point
+      if k > 1
+        if record_v[k] > half
+          let high = record_t[k]
+        else
+          let low = record_t[k]
+        end
+      end
+      let k = k + 1
+    end
+    let temp_axis = record_t
+    setscale temp_axis
+    if $side = 0
+      wrdata trip_rise{$code}.dat record_v
+    else
+      wrdata trip_fall{$code}.dat record_v
+    end
+  end
 end
 .endc
 

@@ -1,14 +1,15 @@
 .subckt slivet_core vdd vss vtemp ready ib_gain ib_comp ib_test
 
 * threshold pair, both in the L 8..20 um, W 7 um bins
-XM1a d1 g m1b vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ stack of 3 x L20: 2.2 uA at vov 0.4 (table L8: 9.5 uA at vgs 0.83)
-XM1b m1b g m1c vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM1c m1c g vss vss sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2a d2 g m2b vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ stack of 5 x L20: beta ratio 0.6 of m1 puts x near 4, where the corner shifts cancel
-XM2b m2b g m2c vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2c m2c g m2d vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2d m2d g m2e vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
-XM2e m2e g vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM1a d1 g m1b vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ stack of 3 x L14: 2 uA at vov 0.33 (table L8 W7: 7.9 uA at vgs 0.80, scaled by L 8/42)
+XM1b m1b g m1c vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM1c m1c g vss vss sky130_fd_pr__nfet_01v8 w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM2a d2 g m2b vss sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 5 x L14 and 1 x L7: beta 0.55 of m1 puts x near 3.3 at 27 C, corner shift about 3 mV
+XM2b m2b g m2c vss sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM2c m2c g m2d vss sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM2d m2d g m2e vss sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM2e m2e g m2f vss sky130_fd_pr__nfet_01v8_lvt w=7 l=14 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XM2f m2f g vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * nmos cascodes
 XMc1 g vcn d1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ vov about 0.1 at 2.2 uA (table L8 W7: 2 uA at vov 0.12), low vgs keeps d1 high
@@ -35,7 +36,7 @@ XMbnb nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58
 
 * pmos cascode bias
 XMbps vcp g vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA from the cell's gate voltage
-XPbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=8 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ vov about 0.45 at 1 uA (table L8 W7: 1 uA at vsg 0.70), puts about 0.2 V across the mirror and keeps pc2 out of triode at 150 C
+XPbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ vov about 0.5 at 1.4 uA (table L8 W7: 1 uA at vsg 0.70), puts about 0.2 V across the mirror and keeps pc2 out of triode at 150 C
 
 * bias outputs, 1.1 uA each
 XPga sg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -49,7 +50,7 @@ XPtb st pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 XPct ib_test vcp st vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * start-up
-* high-vt pull-up, off once the cell's gate is up; eight L20 in series hold it under 1% of the cell current at ff and 150 C
+* high-vt pull-up, off once the cell's gate is up; ten L20 in series hold it under 1% of the cell current at ff and 150 C
 XMpu1 pu1 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ W0.42 at L20 has a negative pclm at ss
 XMpu2 pu2 g pu1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMpu3 pu3 g pu2 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
@@ -57,7 +58,9 @@ XMpu4 pu4 g pu3 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1
 XMpu5 pu5 g pu4 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMpu6 pu6 g pu5 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMpu7 pu7 g pu6 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMpu8 sense g pu7 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpu8 pu8 g pu7 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpu9 pu9 g pu8 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpu10 sense g pu9 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMpd sense g vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinj1 pg sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMinj2 vcp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -11,8 +11,12 @@ from pathlib import Path
 
 VREF = 1.2
 CURRENT = 1.0e-6
-NOMINAL = 0.725
-STEP = 1.32e-3
+GAIN = 5.0
+VTEMP27 = 0.8497
+VAMP27 = 0.833
+SLOPE27 = 4.95e-3
+NOMINAL = (GAIN * VTEMP27 - VAMP27) / (GAIN - 1)
+STEP = 0.5 * SLOPE27 / (GAIN - 1)
 TAPS = 32
 NOMINAL_CODE = 16
 SEGMENT = 50e3
@@ -57,7 +61,7 @@ def string():
     top_tap = NOMINAL + NOMINAL_CODE * STEP
     bottom_tap = NOMINAL - (TAPS - 1 - NOMINAL_CODE) * STEP
     length = resistor_length(STEP / CURRENT, STEP_WIDTH)
-    steps = [f"\n* steps, {STEP / CURRENT / 1e3:.2f} kohm"]
+    steps = [f"\n* steps, {STEP / CURRENT / 1e3:.3f} kohm"]
     steps += [resistor(f"step{k}", f"tap{k}", f"tap{k + 1}", STEP_WIDTH, length) for k in range(TAPS - 1)]
     top = end("top", "vref", "tap0", (VREF - top_tap) / CURRENT)
     bottom = end("bottom", f"tap{TAPS - 1}", "vss", bottom_tap / CURRENT)
@@ -76,20 +80,19 @@ def tree():
         last = bit == LEVELS - 1
         outputs = ["tap"] if last else [f"sel{bit}_{k}" for k in range(len(inputs) // 2)]
         lines.append(f"\n* tree level {bit}")
+        if bit == 0:
+            lines.append("* pmos only, with the well on vofs: an nmos switch leaked 6 nA out of the taps at 150 C through its drain junctions")
         for k, node in enumerate(outputs):
             for high, source in enumerate(inputs[2 * k: 2 * k + 2]):
-                ngate, pgate = (f"trim{bit}", f"trimb{bit}") if high else (f"trimb{bit}", f"trim{bit}")
-                name = f"{bit}_{2 * k + high}"
-                lines.append(fet(f"n{name}", node, ngate, source, "vss", "nfet_01v8", 0.84, 0.15,
-                                 "gate load only, vt 0.73 at l 0.15, 27 C"))
-                lines.append(fet(f"p{name}", node, pgate, source, "vdd", "pfet_01v8_lvt", 0.84, 0.35,
-                                 "gate load only, vt 0.35 at l 0.35, 27 C"))
+                gate = f"trimb{bit}" if high else f"trim{bit}"
+                lines.append(fet(f"p{bit}_{2 * k + high}", node, gate, source, "well", "pfet_01v8_lvt", 0.84, 0.35,
+                                 "gate load only; vt 0.49 at l 0.35, -40 C leaves 0.3 V of drive from a 0.8 V tap"))
         inputs = outputs
     return lines
 
 
 def subcircuit():
-    ports = " ".join(["vdd", "vss", "vref", "tap"] + [f"trim{bit}" for bit in range(LEVELS)])
+    ports = " ".join(["vdd", "vss", "vref", "tap", "well"] + [f"trim{bit}" for bit in range(LEVELS)])
     body = [START, f".subckt slivet_gain_trimdiv {ports}"] + string() + tree() + ["", END]
     return "\n".join(body) + "\n"
 

@@ -85,19 +85,36 @@ def bufloop(folder):
     show("phase_margin_deg", margin)
 
 
+def _bisection(path):
+    temp, (ot,) = measure.read_columns(path, 1)
+    order = np.argsort(temp)
+    return temp[order], ot[order]
+
+
 def trip(folder):
+    """Trip and release of each code from bisected dc points.
+
+    The mismatch runs record codes 0, 8 and 15 only. Their release comes from a second
+    comparator with its own mismatch draw, so the hysteresis is printed from full runs only.
+    """
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    present = [code for code in CODES if (folder / f"trip_rise{code}.dat").is_file()]
+    if present not in ([0, 8, 15], list(CODES)):
+        raise MeasurementError(f"trip records for codes {present}: expected 0, 8 and 15, or all 16")
     errors, spans = [], []
-    for code in CODES:
-        rise_temp, (rise_ot,) = measure.read_columns(folder / f"trip_rise{code}.dat", 1)
-        fall_temp, (fall_ot,) = measure.read_columns(folder / f"trip_fall{code}.dat", 1)
-        rising, falling = measure.trip_points(rise_temp, rise_ot, fall_temp, fall_ot, high)
+    for code in present:
+        rise_temp, rise_ot = _bisection(folder / f"trip_rise{code}.dat")
+        fall_temp, fall_ot = _bisection(folder / f"trip_fall{code}.dat")
+        rising, falling = measure.trip_points(rise_temp, rise_ot, fall_temp[::-1], fall_ot[::-1], high)
         errors.append(rising - trip_temperature(code))
         spans.append(rising - falling)
         show(f"rising_c_code{code}", rising)
         show(f"falling_c_code{code}", falling)
     show("error_c", measure.worst(errors))
-    show("hysteresis_c", measure.worst(spans, target=10.0))
+    if len(present) == len(CODES):
+        show("hysteresis_c", measure.worst(spans, target=10.0))
+    else:
+        print("note: mismatch run, hysteresis is taken from the runs without mismatch")
 
 
 def channel(folder):

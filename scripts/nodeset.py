@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""Write the channel's operating point at tt and 1.80 V as .nodeset lines for the sweep benches.
+
+Under the simulator behaviour that the sign-off uses, every point of a dc sweep starts again from the
+node sets rather than from the point before it, so the sweep benches carry this guess.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+# logic and selected nodes change with the pins, and a wrong guess there costs more than none
+SKIP = re.compile(r"\.(codeb\d|trimb\d|sel\d+_\d+|selamp|selampb|seltemp|seltempb|tselb|enb|aa|ta|in|vtrip)$")
+CELLS = ["slivet_core", "slivet_ota", "slivet_gain", "slivet_tripdac", "slivet_comp", "slivet_testbuf"]
+
+DECK = """channel operating point at tt, {temp} C
+.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
+.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 27
+.param vdd = 1.8
+.param vref = 1.2
+{netlists}
+.include {root}/bench/fixture.spice
+vsupply vdd 0 dc 1.8
+vtest_en test_en_drive 0 dc 0
+vtsel tsel_drive 0 dc 0
+vtrim0 trim0_drive 0 dc 0
+vtrim1 trim1_drive 0 dc 0
+vtrim2 trim2_drive 0 dc 0
+vtrim3 trim3_drive 0 dc 0
+vtrim4 trim4_drive 0 dc 1.8
+vtrip0 trip0_drive 0 dc {bit}
+vtrip1 trip1_drive 0 dc {bit}
+vtrip2 trip2_drive 0 dc {bit}
+vtrip3 trip3_drive 0 dc 1.8
+.control
+set num_threads=1
+dc temp {temp} {temp} 1
+print all > {out}
+.endc
+.end
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=str(ROOT / "bench" / "nodeset.spice"))
+    parser.add_argument("--temp", type=float, default=27.0, help="die temperature of the operating point")
+    parser.add_argument("--work", default=str(ROOT / "build" / "nodeset"))
+    args = parser.parse_args()
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    record = work / "op.txt"
+    record.unlink(missing_ok=True)
+    netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
+    deck = work / "op.sp"
+    code_bit = "1.8" if args.temp > 100 else "0"
+    deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record, temp=f"{args.temp:g}", bit=code_bit))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    (work / "op.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not record.is_file():
+        sys.stderr.write(f"ngspice failed, see {work / 'op.log'}\n")
+        return 1
+    trip = 15 if args.temp > 100 else 8
+    lines = [f"* operating point of the channel at tt, {args.temp:g} C, 1.80 V, TRIM 16, TRIP {trip}, without its logic and selected nodes, typed out by scripts/nodeset.py"]
+    for text in record.read_text().splitlines():
+        match = re.match(r"\s*(xch\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if match and not SKIP.search(match.group(1)):
+            lines.append(f".nodeset v({match.group(1)})={float(match.group(2)):.4f}")
+    if len(lines) < 100:
+        sys.stderr.write(f"{record}: too few node voltages ({len(lines) - 1})\n")
+        return 1
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Simulate the typical vamp curve (tt, 1.80 V, TRIM 16) that places the trip string's taps.
+
+Writes a CSV of temp_c,vamp_v whose first line says it was typed out by this script.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+
+DECK = """vamp curve at tt, TRIM 16
+.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
+.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.temp 27
+.param vdd = 1.8
+.param vref = 1.2
+{netlists}
+.include {root}/bench/blocks.spice
+vsupply vdd 0 dc 1.8
+vgain vtemp_gain vtemp dc 0
+vbuffer vtemp_buffer vtemp dc 0
+vtest_en test_en 0 dc 0
+vtsel tsel 0 dc 0
+vtrim0 trim0 0 dc 0
+vtrim1 trim1 0 dc 0
+vtrim2 trim2 0 dc 0
+vtrim3 trim3 0 dc 0
+vtrim4 trim4 0 dc 1.8
+vtrip0 trip0 0 dc 0
+vtrip1 trip1 0 dc 0
+vtrip2 trip2 0 dc 0
+vtrip3 trip3 0 dc 1.8
+.control
+set num_threads=1
+save vamp
+dc temp -40 150 1
+wrdata {out} vamp
+.endc
+.end
+"""
+
+CELLS = ["slivet_core", "slivet_ota", "slivet_gain", "slivet_tripdac", "slivet_comp", "slivet_testbuf"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default=str(ROOT / "tests" / "cases" / "vamp_typical.csv"))
+    parser.add_argument("--work", default=str(ROOT / "build" / "vamp"))
+    args = parser.parse_args()
+    work = Path(args.work)
+    work.mkdir(parents=True, exist_ok=True)
+    netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
+    record = work / "vamp.dat"
+    record.unlink(missing_ok=True)
+    deck = work / "vamp.sp"
+    deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record))
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    (work / "vamp.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not record.is_file():
+        sys.stderr.write(f"ngspice failed, see {work / 'vamp.log'}\n")
+        return 1
+    data = np.loadtxt(record, ndmin=2)
+    if data.shape[1] != 2 or data.shape[0] != 191:
+        sys.stderr.write(f"{record}: expected 191 rows of temp and vamp\n")
+        return 1
+    lines = ["# typed out by scripts/vamp_curve.py: tt, 27 C model corner, 1.80 V, VREF 1.2 V, TRIM 16", "temp_c,vamp_v"]
+    lines += [f"{temp:.0f},{vamp:.6f}" for temp, vamp in data]
+    Path(args.out).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
