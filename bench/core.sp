@@ -18,13 +18,13 @@ vtrip3 trip3_drive 0 dc 0
 
 .control
 save xch.vtemp
-dc temp -40 150 2
+dc temp -40 150 5
 wrdata core_nominal.dat v(xch.vtemp)
 alter vsupply dc = 1.62
-dc temp -40 150 2
+dc temp -40 150 5
 wrdata core_low.dat v(xch.vtemp)
 alter vsupply dc = 1.98
-dc temp -40 150 2
+dc temp -40 150 5
 wrdata core_high.dat v(xch.vtemp)
 .endc
 

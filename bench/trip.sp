@@ -16,21 +16,25 @@ vtrip1 trip1_drive 0 dc 0
 vtrip2 trip2_drive 0 dc 0
 vtrip3 trip3_drive 0 dc 0
 
-* A second comparator watches the same vtrip and vamp from the tripped state, because every
-* point of a dc sweep starts from the node sets: the channel's own comparator starts untripped
-* and gives the rising trip, this one gives the release. Its bias is a copy of the core's ib outputs.
-xrelease vdd 0 xch.vtrip xch.vamp ib_release xch.clr ot_release slivet_comp
+* Every point of a dc sweep starts from the node sets, so each comparator's state is set there.
+* The channel's own comparator starts untripped, with vamp above every tap, and gives the rising
+* trip. A second comparator watches the same vtrip, and vamp through 1 ohm, from the tripped
+* state with its input low, and gives the release. Its bias is a copy of the core's ib outputs.
+.nodeset v(xch.vamp)=1.2
+xrelease vdd 0 xch.vtrip vamp_release ib_release xch.clr ot_release slivet_comp
+rrelease xch.vamp vamp_release 1
+.nodeset v(vamp_release)=0.2
 xreleasea release_source xch.xcore.pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xreleaseb release_source xch.xcore.pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xreleasec ib_release xch.xcore.vcp release_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xreleasec ib_release xch.xcore.vcp release_source vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cot_release ot_release 0 120f
-.nodeset v(xrelease.second)=1.6 v(xrelease.secondb)=0 v(xrelease.trip)=1.6 v(xrelease.tripb)=0 v(ot_release)=1.6 v(xrelease.left)=0
+.nodeset v(xrelease.second)=1.6 v(xrelease.secondb)=0 v(xrelease.trip)=1.6 v(xrelease.tripb)=0 v(ot_release)=1.6
 
 .csparam mismatch = {MC_MM_SWITCH}
 
 .include trim.spice
 
-* Each code is bisected, 12 points for the trip and 12 for the release; the mismatch
+* Each code is bisected to 0.25 C, 8 points for the trip and 8 for the release; the mismatch
 * runs take codes 0, 8 and 15 only.
 .control
 save ot ot_release
@@ -57,10 +61,10 @@ foreach code $codes
       let low = nominal - 20
       let high = nominal
     end
-    let record_t = vector(12)
-    let record_v = vector(12)
+    let record_t = vector(8)
+    let record_v = vector(8)
     let k = 0
-    while k < 12
+    while k < 8
       if k = 0
         let point = low
       else

@@ -41,14 +41,14 @@ Xbuf vdd vss tap vofs vofs ibbuf vdd slivet_ota
 * trim divider, typed out by scripts/trimdiv.py
 .subckt slivet_gain_trimdiv vdd vss vref tap well trim0 trim1 trim2 trim3 trim4
 
-* top end, 7 x 48.03 kohm
-XRtop0 vref top1 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop1 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop2 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop3 top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop4 top4 top5 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop5 top5 top6 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
-XRtop6 top6 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=47.24
+* top end, 7 x 47.84 kohm
+XRtop0 vref top1 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop1 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop2 top2 top3 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop3 top3 top4 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop4 top4 top5 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop5 top5 top6 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
+XRtop6 top6 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=47.04
 
 * steps, 0.619 kohm
 XRstep0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=1.48
@@ -83,24 +83,24 @@ XRstep28 tap28 tap29 vss sky130_fd_pr__res_high_po w=1.41 l=1.48
 XRstep29 tap29 tap30 vss sky130_fd_pr__res_high_po w=1.41 l=1.48
 XRstep30 tap30 tap31 vss sky130_fd_pr__res_high_po w=1.41 l=1.48
 
-* bottom end, 17 x 49.68 kohm
-XRbottom0 tap31 bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom1 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom2 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom3 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom4 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom5 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom6 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom7 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom8 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom9 bottom9 bottom10 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom10 bottom10 bottom11 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom11 bottom11 bottom12 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom12 bottom12 bottom13 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom13 bottom13 bottom14 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom14 bottom14 bottom15 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom15 bottom15 bottom16 vss sky130_fd_pr__res_high_po w=0.35 l=48.89
-XRbottom16 bottom16 vss vss sky130_fd_pr__res_high_po w=0.35 l=48.89
+* bottom end, 17 x 49.76 kohm
+XRbottom0 tap31 bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom1 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom2 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom3 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom4 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom5 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom6 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom7 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom8 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom9 bottom9 bottom10 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom10 bottom10 bottom11 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom11 bottom11 bottom12 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom12 bottom12 bottom13 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom13 bottom13 bottom14 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom14 bottom14 bottom15 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom15 bottom15 bottom16 vss sky130_fd_pr__res_high_po w=0.35 l=48.97
+XRbottom16 bottom16 vss vss sky130_fd_pr__res_high_po w=0.35 l=48.97
 
 * trim complements
 XMinv0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static only, vt 0.99 at l 0.5, 27 C keeps leakage low at 150 C

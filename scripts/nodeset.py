@@ -14,8 +14,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
-# logic and selected nodes change with the pins, and a wrong guess there costs more than none
-SKIP = re.compile(r"\.(codeb\d|trimb\d|sel\d+_\d+|selamp|selampb|seltemp|seltempb|tselb|enb|aa|ta|in|vtrip)$")
+# logic and selected nodes change with the pins, and a wrong guess there costs more than none; the
+# comparator keeps only its state nodes, so that its analog nodes settle to the state that is held;
+# vamp is left to the benches, which set it where their comparators' start needs it
+SKIP = re.compile(r"\.(codeb\d|trimb\d|sel\d+_\d+|selamp|selampb|seltemp|seltempb|tselb|enb|aa|ta|in|vtrip|vamp)$|xcomp\.(left|right|tail|extra|pbias|stack)$")
 CELLS = ["slivet_core", "slivet_ota", "slivet_gain", "slivet_tripdac", "slivet_comp", "slivet_testbuf"]
 
 DECK = """channel operating point at tt, {temp} C
@@ -58,6 +60,8 @@ def main():
     record = work / "op.txt"
     record.unlink(missing_ok=True)
     netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
+    # same simulator behaviour as the sign-off runs, which moves vtemp by about 1 mV against the default
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     deck = work / "op.sp"
     code_bit = "1.8" if args.temp > 100 else "0"
     deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record, temp=f"{args.temp:g}", bit=code_bit))

@@ -12,7 +12,7 @@ from pathlib import Path
 VREF = 1.2
 CURRENT = 1.0e-6
 GAIN = 5.0
-VTEMP27 = 0.8497
+VTEMP27 = 0.8508
 VAMP27 = 0.833
 SLOPE27 = 4.95e-3
 NOMINAL = (GAIN * VTEMP27 - VAMP27) / (GAIN - 1)

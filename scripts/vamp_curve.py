@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Simulate the typical vamp curve (tt, 1.80 V, TRIM 16) that places the trip string's taps.
+"""Simulate the typical vamp curve (tt, 1.80 V, TRIM 16) over the trip range, which places the trip string's taps.
 
 Writes a CSV of temp_c,vamp_v whose first line says it was typed out by this script.
 """
@@ -22,26 +22,24 @@ DECK = """vamp curve at tt, TRIM 16
 .param vdd = 1.8
 .param vref = 1.2
 {netlists}
-.include {root}/bench/blocks.spice
+.include {root}/bench/fixture.spice
+.include {root}/bench/nodeset_hot.spice
 vsupply vdd 0 dc 1.8
-vgain vtemp_gain vtemp dc 0
-vbuffer vtemp_buffer vtemp dc 0
-vtest_en test_en 0 dc 0
-vtsel tsel 0 dc 0
-vtrim0 trim0 0 dc 0
-vtrim1 trim1 0 dc 0
-vtrim2 trim2 0 dc 0
-vtrim3 trim3 0 dc 0
-vtrim4 trim4 0 dc 1.8
-vtrip0 trip0 0 dc 0
-vtrip1 trip1 0 dc 0
-vtrip2 trip2 0 dc 0
-vtrip3 trip3 0 dc 1.8
+vtest_en test_en_drive 0 dc 0
+vtsel tsel_drive 0 dc 0
+vtrim0 trim0_drive 0 dc 0
+vtrim1 trim1_drive 0 dc 0
+vtrim2 trim2_drive 0 dc 0
+vtrim3 trim3_drive 0 dc 0
+vtrim4 trim4_drive 0 dc 1.8
+vtrip0 trip0_drive 0 dc 1.8
+vtrip1 trip1_drive 0 dc 1.8
+vtrip2 trip2_drive 0 dc 1.8
+vtrip3 trip3_drive 0 dc 1.8
 .control
-set num_threads=1
-save vamp
-dc temp -40 150 1
-wrdata {out} vamp
+save xch.vamp
+dc temp 60 150 1
+wrdata {out} v(xch.vamp)
 .endc
 .end
 """
@@ -59,6 +57,8 @@ def main():
     netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
     record = work / "vamp.dat"
     record.unlink(missing_ok=True)
+    # same simulator behaviour as the sign-off runs, which moves vtemp by about 1 mV against the default
+    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     deck = work / "vamp.sp"
     deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record))
     run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
@@ -67,10 +67,10 @@ def main():
         sys.stderr.write(f"ngspice failed, see {work / 'vamp.log'}\n")
         return 1
     data = np.loadtxt(record, ndmin=2)
-    if data.shape[1] != 2 or data.shape[0] != 191:
-        sys.stderr.write(f"{record}: expected 191 rows of temp and vamp\n")
+    if data.shape[1] != 2 or data.shape[0] != 91:
+        sys.stderr.write(f"{record}: expected 91 rows of temp and vamp\n")
         return 1
-    lines = ["# typed out by scripts/vamp_curve.py: tt, 27 C model corner, 1.80 V, VREF 1.2 V, TRIM 16", "temp_c,vamp_v"]
+    lines = ["# typed out by scripts/vamp_curve.py: tt, 1.80 V, VREF 1.2 V, TRIM 16, 60 to 150 C", "temp_c,vamp_v"]
     lines += [f"{temp:.0f},{vamp:.6f}" for temp, vamp in data]
     Path(args.out).write_text("\n".join(lines) + "\n")
     return 0

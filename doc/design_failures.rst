@@ -1,0 +1,151 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from schematic
+simulations of the first cut (tt unless a corner is named), run with ngspice in
+the project's scratch benches or with ``signoff sim`` as stated.
+
+Core nonlinearity far above the limit
+-------------------------------------
+
+The end-point nonlinearity of vtemp over -40 to 150 C is 20 to 25 C, against
+1.5 C. The pair ratio x is not constant over temperature: the mobility exponents
+of the two flavours differ (ute -1.81 for nfet_01v8 and -1.08 for
+nfet_01v8_lvt in the L 8 to 20 um, W 7 um bins), so the ratio a of the pair
+falls as the die heats and x = 1/(a - 1) grows from 3.9 at -40 C to 5.4 at
+150 C (ideal-mirror cell, W 7 L 20 devices, tt). The term x (VT1 - VT2) then
+bends vtemp, and the slope falls from -1.45 to -0.6 mV/C.
+
+Attempts, each with the ideal-mirror cell at tt, ss and ff:
+
+- x near 4 (the plan's point, corner shifts cancel): 24.7 C, corner shift 0.6 C.
+- x near 3.3 (the first cut): 21.5 C, corner shift 3 mV (about 3 C).
+- x near 1.3: 13.5 C, corner shift 10 C, beyond the trim range.
+- x well below 1 (W 7 L 8 against W 7 L 32): 3.5 C, corner shift 12 C.
+- narrow bins (W 1 um) whose exponents are closer (-1.32 and -1.19): 12.7 to
+  22.8 C.
+- a PMOS mirror whose two sides sit in bins of different ute: the best pair of
+  bins gives about two thirds of the needed ratio drift, and only with L 0.4 um
+  output devices whose mismatch moves vtemp by tens of millivolts.
+
+No first-cut fix was found, so the row stays open with its best figure. A
+curvature correction, or a cell whose ratio is set by one flavour only, is the
+next step.
+
+Core supply shift of 7.6 C
+--------------------------
+
+The PMOS mirror had 0.15 V across it and sat in triode, because the cascode bias
+diode (W 7, L 8) put the cascodes' sources too close to vdd. The cascode bias
+diode was made narrower (W 1.6, L 8), which gives about 0.2 V across the mirror.
+The shift fell to 0.63 to 0.86 C over the three corners (scratch bench).
+
+vtemp flat at ff and 145 C
+--------------------------
+
+At ff and 150 C the lvt PMOS threshold falls to about 0.2 V, the mirror diode's
+source-gate voltage fell below the cascode's need, and the diode-side cascode
+sat in triode (0.04 V across it). The mirror ratio drifted by 3%, enough to
+flatten vtemp (slope +0.16 mV/C at 145 C). The mirror devices were made longer
+(W 8, L 8 from W 8, L 4), which raises their overdrive, and the drift fell to
+1.2%.
+
+Core did not start at tt and ss
+-------------------------------
+
+The first start-up released its injector when a copy of the mirror current
+raised a node called run. During a 1 us ramp the mirror gate lagged the supply,
+the copy charged run to vdd while no current flowed in the cell, and nothing
+discharged it. The start-up now senses the cell's gate: a stack of high-VT PMOS
+pulls the injector's gate up while the gate is low and is off once the core
+runs. Ten W 0.64, L 20 devices in series keep its current at 0.7% of the cell's
+at ff and 150 C.
+
+Fatal model check at ss
+-----------------------
+
+pfet_01v8 at W 0.42, L 20 has a negative pclm in the ss corner, which ngspice
+treats as fatal. The pull-up stack uses W 0.64.
+
+Cell current 2.8 uA
+-------------------
+
+After x was lowered to 3.3, the cell carried 2.8 uA at 27 C, not the planned
+4 uA, and would have fallen towards the start-up row's 1 uA floor at ff and
+150 C. The pair's stacks were shortened from L 20 to L 14 per device (3.9 uA at
+tt, 6.1 uA at ss and -40 C, 2.5 uA at ff and 150 C).
+
+Gain of 2.8 too small for the real core
+---------------------------------------
+
+The plan's gain assumed a core slope of -1.7 mV/C. The first-cut core gives
+-0.99 mV/C at 27 C and -0.55 mV/C at 145 C, so the gain stage is set to 5
+(Rf 12 units, Rg 3 units), which puts vamp at 1.23 V at -40 C and 0.38 V at
+150 C, and the trim divider's step at 0.62 mV.
+
+Hysteresis too large for the lower slope
+----------------------------------------
+
+The comparator's release offset of n UT ln(7/3), about 49 mV, is 13 to 18 C at
+the vamp slope of the first cut. The switched width ratio is now 7/4, about
+32 mV at 110 C.
+
+Sweep benches slow and hysteresis lost in dc sweeps
+---------------------------------------------------
+
+Under the simulator behaviour that the sign-off uses (ngbehavior hsa), each point
+of a dc sweep starts again from the node sets, not from the point before. The
+whole channel then needed gmin stepping at every point (12 s a point), and a
+comparator swept through its window landed in either state: in a test sweep the
+rising threshold read 22 mV and the release 8 mV where 0 and 30 mV are right.
+The sweep benches now include node sets written from the channel's operating
+point (scripts/nodeset.py), with the logic and selected nodes left out, and the
+comparator keeps only its state nodes, so its analog nodes settle to the state
+that is held. The trip bench reads the rising trip from the channel's own
+comparator, started untripped, and the release from a second comparator started
+tripped. Logic nodes with a wrong guess (the trim tree after a trim) and the
+comparator's analog nodes taken from another code each sent the channel to the
+wrong state or to gmin stepping until they were left out.
+
+Trim read 6 mV high
+-------------------
+
+The typical vamp curve and the node sets were first simulated without that
+behaviour, which moves vtemp by about 1 mV. The trim read 0.8407 V against a
+constant of 0.8345 V and chose code 14 at tt. The scripts now run ngspice with
+the same settings as the sign-off runs.
+
+Test buffer, first cuts
+-----------------------
+
+- 1.0 mV at tt and 5.3 mV at ff and 150 C: the fold nodes sat 8 to 21 mV apart
+  through short top sources and cascodes. Top sources L 4, cascodes L 2.
+- 3 mV at ff and 150 C: the output device's gate rose to 0.31 V below vdd and
+  pushed a cascode into triode. Narrower output device, cascode bias at a higher
+  density.
+- TEST leaked 42 nA when off at ff and 150 C through an L 0.15 header. L 1,
+  W 20, about 1.7 nA.
+- Enable took 103 us at ff and 150 C, slew-limited by 0.165 uA into 9.8 pF.
+  6.1 pF with 41 kohm, 55.7 degrees left at ss.
+
+Gain stage, first cuts
+----------------------
+
+- The draft divider aimed vofs at 0.725 V, which put vamp at 1.10 V at 27 C.
+  The divider script now derives vofs and the step from the gain and the core.
+- Systematic offset of 1.4 mV at ff and 150 C from a wide output device with a
+  narrow-width threshold shift. The output device is eight copies of the mirror
+  device.
+- Loop gain of 39 dB at ff and 150 C with the mirror at 0.19 V: mirror W 1, L 4,
+  and 150 kohm feedback units.
+- The tap tree's NMOS switches leaked 6 nA out of the taps at 150 C. The tree is
+  PMOS only, its well tied to vofs.
+
+Comparator, first cuts
+----------------------
+
+- With the pair's wells on its tail the rising threshold moved to -47 mV at
+  0.2 V common mode at ff and 145 C. Wells to vdd.
+- One wide device against another in the width-ratio test gave a negative offset
+  from the model's width binning; the pair and its release units are repeated
+  unit instances.
