@@ -27,6 +27,7 @@ vamp-curve:
 nodesets:
 	$(PYTHON) scripts/nodeset.py --temp 27 --out bench/nodeset.spice
 	$(PYTHON) scripts/nodeset.py --temp 115 --out bench/nodeset_hot.spice
+	$(PYTHON) scripts/nodeset.py --temp 27 --core --out bench/nodeset_core.spice
 
 test:
 	$(PYTHON) -m pytest -q tests

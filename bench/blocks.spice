@@ -1,8 +1,5 @@
 * channel blocks wired as in slivet_channel, with the vtemp wire split at each input for loop-gain injection
 
-* nodes held only by leakage take many newton steps under the hsa behaviour; the default limits fall back to gmin stepping at every sweep point
-.option itl1=2000 itl2=2000
-
 xcore vdd 0 vtemp ready ib_gain ib_comp ib_test slivet_core
 xgain vdd 0 vref vtemp_gain vamp ib_gain trim0 trim1 trim2 trim3 trim4 slivet_gain
 xtripdac vdd 0 vref vtrip trip0 trip1 trip2 trip3 slivet_tripdac

@@ -1,8 +1,5 @@
 * channel with its pins, for the channel-level benches
 
-* nodes held only by leakage take many newton steps under the hsa behaviour; the default limits fall back to gmin stepping at every sweep point
-.option itl1=2000 itl2=2000
-
 .include ../netlist/slivet_channel.spice
 .include constants.spice
 

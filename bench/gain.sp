@@ -20,12 +20,12 @@ vtrip3 trip3_drive 0 dc 0
 save v(xch.vamp)
 
 * range at the lowest and the highest trim code
-dc temp -40 150 5
+dc temp -40 150 10
 wrdata gain_code0.dat v(xch.vamp)
 foreach bit vtrim0 vtrim1 vtrim2 vtrim3 vtrim4
   alter $bit dc = vdd_corner
 end
-dc temp -40 150 5
+dc temp -40 150 10
 wrdata gain_code31.dat v(xch.vamp)
 
 * every code at 27 C

@@ -2,13 +2,13 @@
 .nodeset v(xch.clr)=0.0000
 .nodeset v(xch.ib_comp)=0.4860
 .nodeset v(xch.ib_gain)=0.6274
-.nodeset v(xch.ib_test)=1.8000
-.nodeset v(xch.ready)=1.8000
+.nodeset v(xch.ib_test)={vdd-0.0000}
+.nodeset v(xch.ready)={vdd-0.0000}
 .nodeset v(xch.vtemp)=0.8508
 .nodeset v(xch.xcomp.second)=0.0014
-.nodeset v(xch.xcomp.secondb)=1.8000
+.nodeset v(xch.xcomp.secondb)={vdd-0.0000}
 .nodeset v(xch.xcomp.trip)=0.0000
-.nodeset v(xch.xcomp.tripb)=1.8000
+.nodeset v(xch.xcomp.tripb)={vdd-0.0000}
 .nodeset v(xch.xcore.d1)=0.5971
 .nodeset v(xch.xcore.d2)=0.6000
 .nodeset v(xch.xcore.f1)=0.8508
@@ -23,27 +23,27 @@
 .nodeset v(xch.xcore.m2e)=0.0536
 .nodeset v(xch.xcore.m2f)=0.0170
 .nodeset v(xch.xcore.nb)=0.5567
-.nodeset v(xch.xcore.pg)=1.1894
-.nodeset v(xch.xcore.pu1)=1.7944
-.nodeset v(xch.xcore.pu2)=1.7884
-.nodeset v(xch.xcore.pu3)=1.7816
-.nodeset v(xch.xcore.pu4)=1.7741
-.nodeset v(xch.xcore.pu5)=1.7654
-.nodeset v(xch.xcore.pu6)=1.7552
-.nodeset v(xch.xcore.pu7)=1.7426
-.nodeset v(xch.xcore.pu8)=1.7262
-.nodeset v(xch.xcore.pu9)=1.7010
+.nodeset v(xch.xcore.pg)={vdd-0.6106}
+.nodeset v(xch.xcore.pu1)={vdd-0.0056}
+.nodeset v(xch.xcore.pu2)={vdd-0.0116}
+.nodeset v(xch.xcore.pu3)={vdd-0.0184}
+.nodeset v(xch.xcore.pu4)={vdd-0.0259}
+.nodeset v(xch.xcore.pu5)={vdd-0.0346}
+.nodeset v(xch.xcore.pu6)={vdd-0.0448}
+.nodeset v(xch.xcore.pu7)={vdd-0.0573}
+.nodeset v(xch.xcore.pu8)={vdd-0.0738}
+.nodeset v(xch.xcore.pu9)={vdd-0.0990}
 .nodeset v(xch.xcore.rdyb)=0.0000
-.nodeset v(xch.xcore.rdycap)=1.8000
-.nodeset v(xch.xcore.sc)=1.5454
+.nodeset v(xch.xcore.rdycap)={vdd-0.0000}
+.nodeset v(xch.xcore.sc)={vdd-0.2546}
 .nodeset v(xch.xcore.sense)=0.0001
-.nodeset v(xch.xcore.sg)=1.5473
-.nodeset v(xch.xcore.sn)=1.5973
-.nodeset v(xch.xcore.sp1)=1.5998
-.nodeset v(xch.xcore.sp2)=1.6019
-.nodeset v(xch.xcore.st)=1.8000
-.nodeset v(xch.xcore.vcn)=1.1857
-.nodeset v(xch.xcore.vcp)=1.0104
+.nodeset v(xch.xcore.sg)={vdd-0.2527}
+.nodeset v(xch.xcore.sn)={vdd-0.2027}
+.nodeset v(xch.xcore.sp1)={vdd-0.2002}
+.nodeset v(xch.xcore.sp2)={vdd-0.1981}
+.nodeset v(xch.xcore.st)={vdd-0.0000}
+.nodeset v(xch.xcore.vcn)={vdd-0.6143}
+.nodeset v(xch.xcore.vcp)={vdd-0.7896}
 .nodeset v(xch.xcore.xrf1.rb)=0.8508
 .nodeset v(xch.xcore.xrf2.rb)=0.8508
 .nodeset v(xch.xcore.xrf3.rb)=0.8508
@@ -51,7 +51,7 @@
 .nodeset v(xch.xgain.fb)=0.8508
 .nodeset v(xch.xgain.ibamp)=0.6321
 .nodeset v(xch.xgain.ibbuf)=0.6321
-.nodeset v(xch.xgain.pbias)=1.1460
+.nodeset v(xch.xgain.pbias)={vdd-0.6540}
 .nodeset v(xch.xgain.rf1)=0.8363
 .nodeset v(xch.xgain.rf2)=0.8377
 .nodeset v(xch.xgain.rf3)=0.8390
@@ -67,18 +67,18 @@
 .nodeset v(xch.xgain.rg2)=0.8535
 .nodeset v(xch.xgain.tap)=0.8548
 .nodeset v(xch.xgain.vofs)=0.8548
-.nodeset v(xch.xgain.xamp.cz)=1.0620
-.nodeset v(xch.xgain.xamp.m)=1.0655
+.nodeset v(xch.xgain.xamp.cz)={vdd-0.7380}
+.nodeset v(xch.xgain.xamp.m)={vdd-0.7345}
 .nodeset v(xch.xgain.xamp.nbias)=0.6301
 .nodeset v(xch.xgain.xamp.tail)=0.3539
-.nodeset v(xch.xgain.xamp.x)=1.0620
-.nodeset v(xch.xgain.xamp.xrz.rb)=1.0620
-.nodeset v(xch.xgain.xbuf.cz)=1.0610
-.nodeset v(xch.xgain.xbuf.m)=1.0655
+.nodeset v(xch.xgain.xamp.x)={vdd-0.7380}
+.nodeset v(xch.xgain.xamp.xrz.rb)={vdd-0.7380}
+.nodeset v(xch.xgain.xbuf.cz)={vdd-0.7390}
+.nodeset v(xch.xgain.xbuf.m)={vdd-0.7345}
 .nodeset v(xch.xgain.xbuf.nbias)=0.6301
 .nodeset v(xch.xgain.xbuf.tail)=0.3572
-.nodeset v(xch.xgain.xbuf.x)=1.0610
-.nodeset v(xch.xgain.xbuf.xrz.rb)=1.0610
+.nodeset v(xch.xgain.xbuf.x)={vdd-0.7390}
+.nodeset v(xch.xgain.xbuf.xrz.rb)={vdd-0.7390}
 .nodeset v(xch.xgain.xdiv.bottom1)=0.7958
 .nodeset v(xch.xgain.xdiv.bottom2)=0.7460
 .nodeset v(xch.xgain.xdiv.bottom3)=0.6963
@@ -127,12 +127,12 @@
 .nodeset v(xch.xgain.xdiv.tap29)=0.8467
 .nodeset v(xch.xgain.xdiv.tap30)=0.8461
 .nodeset v(xch.xgain.xdiv.tap31)=0.8455
-.nodeset v(xch.xgain.xdiv.top1)=1.1516
-.nodeset v(xch.xgain.xdiv.top2)=1.1038
-.nodeset v(xch.xgain.xdiv.top3)=1.0560
-.nodeset v(xch.xgain.xdiv.top4)=1.0081
-.nodeset v(xch.xgain.xdiv.top5)=0.9603
-.nodeset v(xch.xgain.xdiv.top6)=0.9125
+.nodeset v(xch.xgain.xdiv.top1)={vdd-0.6484}
+.nodeset v(xch.xgain.xdiv.top2)={vdd-0.6962}
+.nodeset v(xch.xgain.xdiv.top3)={vdd-0.7440}
+.nodeset v(xch.xgain.xdiv.top4)={vdd-0.7919}
+.nodeset v(xch.xgain.xdiv.top5)={vdd-0.8397}
+.nodeset v(xch.xgain.xdiv.top6)={vdd-0.8875}
 .nodeset v(xch.xgain.xdiv.xrbottom0.rb)=0.8448
 .nodeset v(xch.xgain.xdiv.xrbottom1.rb)=0.7951
 .nodeset v(xch.xgain.xdiv.xrbottom2.rb)=0.7453
@@ -181,13 +181,13 @@
 .nodeset v(xch.xgain.xdiv.xrstep28.rb)=0.8471
 .nodeset v(xch.xgain.xdiv.xrstep29.rb)=0.8465
 .nodeset v(xch.xgain.xdiv.xrstep30.rb)=0.8459
-.nodeset v(xch.xgain.xdiv.xrtop0.rb)=1.1987
-.nodeset v(xch.xgain.xdiv.xrtop1.rb)=1.1509
-.nodeset v(xch.xgain.xdiv.xrtop2.rb)=1.1031
-.nodeset v(xch.xgain.xdiv.xrtop3.rb)=1.0552
-.nodeset v(xch.xgain.xdiv.xrtop4.rb)=1.0074
-.nodeset v(xch.xgain.xdiv.xrtop5.rb)=0.9596
-.nodeset v(xch.xgain.xdiv.xrtop6.rb)=0.9118
+.nodeset v(xch.xgain.xdiv.xrtop0.rb)={vdd-0.6013}
+.nodeset v(xch.xgain.xdiv.xrtop1.rb)={vdd-0.6491}
+.nodeset v(xch.xgain.xdiv.xrtop2.rb)={vdd-0.6969}
+.nodeset v(xch.xgain.xdiv.xrtop3.rb)={vdd-0.7448}
+.nodeset v(xch.xgain.xdiv.xrtop4.rb)={vdd-0.7926}
+.nodeset v(xch.xgain.xdiv.xrtop5.rb)={vdd-0.8404}
+.nodeset v(xch.xgain.xdiv.xrtop6.rb)={vdd-0.8882}
 .nodeset v(xch.xgain.xrf1.rb)=0.8350
 .nodeset v(xch.xgain.xrf2.rb)=0.8364
 .nodeset v(xch.xgain.xrf3.rb)=0.8377
@@ -205,18 +205,18 @@
 .nodeset v(xch.xgain.xrg3.rb)=0.8535
 .nodeset v(xch.xtestbuf.xamp.bl)=0.0934
 .nodeset v(xch.xtestbuf.xamp.br)=0.1061
-.nodeset v(xch.xtestbuf.xamp.cz)=1.8000
-.nodeset v(xch.xtestbuf.xamp.fl)=1.7416
-.nodeset v(xch.xtestbuf.xamp.fr)=1.7956
-.nodeset v(xch.xtestbuf.xamp.hs)=1.6626
+.nodeset v(xch.xtestbuf.xamp.cz)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.fl)={vdd-0.0584}
+.nodeset v(xch.xtestbuf.xamp.fr)={vdd-0.0044}
+.nodeset v(xch.xtestbuf.xamp.hs)={vdd-0.1374}
 .nodeset v(xch.xtestbuf.xamp.m)=0.1351
 .nodeset v(xch.xtestbuf.xamp.nb)=0.0000
 .nodeset v(xch.xtestbuf.xamp.nc)=0.2223
-.nodeset v(xch.xtestbuf.xamp.pb)=1.8000
-.nodeset v(xch.xtestbuf.xamp.pc)=1.7394
+.nodeset v(xch.xtestbuf.xamp.pb)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.pc)={vdd-0.0606}
 .nodeset v(xch.xtestbuf.xamp.tail)=0.7937
-.nodeset v(xch.xtestbuf.xamp.x)=1.8000
-.nodeset v(xch.xtestbuf.xamp.xrz.rb)=1.8000
+.nodeset v(xch.xtestbuf.xamp.x)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.xrz.rb)={vdd-0.0000}
 .nodeset v(xch.xtripdac.bottom1)=0.3775
 .nodeset v(xch.xtripdac.bottom2)=0.3645
 .nodeset v(xch.xtripdac.bottom3)=0.3514
@@ -262,28 +262,28 @@
 .nodeset v(xch.xtripdac.tap13)=0.4135
 .nodeset v(xch.xtripdac.tap14)=0.4018
 .nodeset v(xch.xtripdac.tap15)=0.3905
-.nodeset v(xch.xtripdac.top1)=1.1864
-.nodeset v(xch.xtripdac.top2)=1.1733
-.nodeset v(xch.xtripdac.top3)=1.1603
-.nodeset v(xch.xtripdac.top4)=1.1472
-.nodeset v(xch.xtripdac.top5)=1.1342
-.nodeset v(xch.xtripdac.top6)=1.1212
-.nodeset v(xch.xtripdac.top7)=1.1081
-.nodeset v(xch.xtripdac.top8)=1.0951
-.nodeset v(xch.xtripdac.top9)=1.0820
-.nodeset v(xch.xtripdac.top10)=1.0690
-.nodeset v(xch.xtripdac.top11)=1.0560
-.nodeset v(xch.xtripdac.top12)=1.0429
-.nodeset v(xch.xtripdac.top13)=1.0299
-.nodeset v(xch.xtripdac.top14)=1.0169
-.nodeset v(xch.xtripdac.top15)=1.0038
-.nodeset v(xch.xtripdac.top16)=0.9908
-.nodeset v(xch.xtripdac.top17)=0.9777
-.nodeset v(xch.xtripdac.top18)=0.9647
-.nodeset v(xch.xtripdac.top19)=0.9517
-.nodeset v(xch.xtripdac.top20)=0.9386
-.nodeset v(xch.xtripdac.top21)=0.9256
-.nodeset v(xch.xtripdac.top22)=0.9125
+.nodeset v(xch.xtripdac.top1)={vdd-0.6136}
+.nodeset v(xch.xtripdac.top2)={vdd-0.6267}
+.nodeset v(xch.xtripdac.top3)={vdd-0.6397}
+.nodeset v(xch.xtripdac.top4)={vdd-0.6528}
+.nodeset v(xch.xtripdac.top5)={vdd-0.6658}
+.nodeset v(xch.xtripdac.top6)={vdd-0.6788}
+.nodeset v(xch.xtripdac.top7)={vdd-0.6919}
+.nodeset v(xch.xtripdac.top8)={vdd-0.7049}
+.nodeset v(xch.xtripdac.top9)={vdd-0.7180}
+.nodeset v(xch.xtripdac.top10)={vdd-0.7310}
+.nodeset v(xch.xtripdac.top11)={vdd-0.7440}
+.nodeset v(xch.xtripdac.top12)={vdd-0.7571}
+.nodeset v(xch.xtripdac.top13)={vdd-0.7701}
+.nodeset v(xch.xtripdac.top14)={vdd-0.7831}
+.nodeset v(xch.xtripdac.top15)={vdd-0.7962}
+.nodeset v(xch.xtripdac.top16)={vdd-0.8092}
+.nodeset v(xch.xtripdac.top17)={vdd-0.8223}
+.nodeset v(xch.xtripdac.top18)={vdd-0.8353}
+.nodeset v(xch.xtripdac.top19)={vdd-0.8483}
+.nodeset v(xch.xtripdac.top20)={vdd-0.8614}
+.nodeset v(xch.xtripdac.top21)={vdd-0.8744}
+.nodeset v(xch.xtripdac.top22)={vdd-0.8875}
 .nodeset v(xch.xtripdac.top23)=0.8995
 .nodeset v(xch.xtripdac.top24)=0.8865
 .nodeset v(xch.xtripdac.top25)=0.8734
@@ -353,29 +353,29 @@
 .nodeset v(xch.xtripdac.xrstep12.rb)=0.4243
 .nodeset v(xch.xtripdac.xrstep13.rb)=0.4124
 .nodeset v(xch.xtripdac.xrstep14.rb)=0.4007
-.nodeset v(xch.xtripdac.xrtop0.rb)=1.1983
-.nodeset v(xch.xtripdac.xrtop1.rb)=1.1853
-.nodeset v(xch.xtripdac.xrtop2.rb)=1.1722
-.nodeset v(xch.xtripdac.xrtop3.rb)=1.1592
-.nodeset v(xch.xtripdac.xrtop4.rb)=1.1461
-.nodeset v(xch.xtripdac.xrtop5.rb)=1.1331
-.nodeset v(xch.xtripdac.xrtop6.rb)=1.1201
-.nodeset v(xch.xtripdac.xrtop7.rb)=1.1070
-.nodeset v(xch.xtripdac.xrtop8.rb)=1.0940
-.nodeset v(xch.xtripdac.xrtop9.rb)=1.0809
-.nodeset v(xch.xtripdac.xrtop10.rb)=1.0679
-.nodeset v(xch.xtripdac.xrtop11.rb)=1.0549
-.nodeset v(xch.xtripdac.xrtop12.rb)=1.0418
-.nodeset v(xch.xtripdac.xrtop13.rb)=1.0288
-.nodeset v(xch.xtripdac.xrtop14.rb)=1.0157
-.nodeset v(xch.xtripdac.xrtop15.rb)=1.0027
-.nodeset v(xch.xtripdac.xrtop16.rb)=0.9897
-.nodeset v(xch.xtripdac.xrtop17.rb)=0.9766
-.nodeset v(xch.xtripdac.xrtop18.rb)=0.9636
-.nodeset v(xch.xtripdac.xrtop19.rb)=0.9506
-.nodeset v(xch.xtripdac.xrtop20.rb)=0.9375
-.nodeset v(xch.xtripdac.xrtop21.rb)=0.9245
-.nodeset v(xch.xtripdac.xrtop22.rb)=0.9114
+.nodeset v(xch.xtripdac.xrtop0.rb)={vdd-0.6017}
+.nodeset v(xch.xtripdac.xrtop1.rb)={vdd-0.6147}
+.nodeset v(xch.xtripdac.xrtop2.rb)={vdd-0.6278}
+.nodeset v(xch.xtripdac.xrtop3.rb)={vdd-0.6408}
+.nodeset v(xch.xtripdac.xrtop4.rb)={vdd-0.6539}
+.nodeset v(xch.xtripdac.xrtop5.rb)={vdd-0.6669}
+.nodeset v(xch.xtripdac.xrtop6.rb)={vdd-0.6799}
+.nodeset v(xch.xtripdac.xrtop7.rb)={vdd-0.6930}
+.nodeset v(xch.xtripdac.xrtop8.rb)={vdd-0.7060}
+.nodeset v(xch.xtripdac.xrtop9.rb)={vdd-0.7191}
+.nodeset v(xch.xtripdac.xrtop10.rb)={vdd-0.7321}
+.nodeset v(xch.xtripdac.xrtop11.rb)={vdd-0.7451}
+.nodeset v(xch.xtripdac.xrtop12.rb)={vdd-0.7582}
+.nodeset v(xch.xtripdac.xrtop13.rb)={vdd-0.7712}
+.nodeset v(xch.xtripdac.xrtop14.rb)={vdd-0.7843}
+.nodeset v(xch.xtripdac.xrtop15.rb)={vdd-0.7973}
+.nodeset v(xch.xtripdac.xrtop16.rb)={vdd-0.8103}
+.nodeset v(xch.xtripdac.xrtop17.rb)={vdd-0.8234}
+.nodeset v(xch.xtripdac.xrtop18.rb)={vdd-0.8364}
+.nodeset v(xch.xtripdac.xrtop19.rb)={vdd-0.8494}
+.nodeset v(xch.xtripdac.xrtop20.rb)={vdd-0.8625}
+.nodeset v(xch.xtripdac.xrtop21.rb)={vdd-0.8755}
+.nodeset v(xch.xtripdac.xrtop22.rb)={vdd-0.8886}
 .nodeset v(xch.xtripdac.xrtop23.rb)=0.8984
 .nodeset v(xch.xtripdac.xrtop24.rb)=0.8854
 .nodeset v(xch.xtripdac.xrtop25.rb)=0.8723

@@ -2,13 +2,13 @@
 .nodeset v(xch.clr)=0.0000
 .nodeset v(xch.ib_comp)=0.4111
 .nodeset v(xch.ib_gain)=0.5507
-.nodeset v(xch.ib_test)=1.8000
-.nodeset v(xch.ready)=1.8000
+.nodeset v(xch.ib_test)={vdd-0.0000}
+.nodeset v(xch.ready)={vdd-0.0000}
 .nodeset v(xch.vtemp)=0.7802
 .nodeset v(xch.xcomp.second)=0.0025
-.nodeset v(xch.xcomp.secondb)=1.8000
+.nodeset v(xch.xcomp.secondb)={vdd-0.0000}
 .nodeset v(xch.xcomp.trip)=0.0000
-.nodeset v(xch.xcomp.tripb)=1.8000
+.nodeset v(xch.xcomp.tripb)={vdd-0.0000}
 .nodeset v(xch.xcore.d1)=0.5260
 .nodeset v(xch.xcore.d2)=0.5308
 .nodeset v(xch.xcore.f1)=0.7802
@@ -23,27 +23,27 @@
 .nodeset v(xch.xcore.m2e)=0.0536
 .nodeset v(xch.xcore.m2f)=0.0170
 .nodeset v(xch.xcore.nb)=0.4840
-.nodeset v(xch.xcore.pg)=1.3734
-.nodeset v(xch.xcore.pu1)=1.7882
-.nodeset v(xch.xcore.pu2)=1.7755
-.nodeset v(xch.xcore.pu3)=1.7617
-.nodeset v(xch.xcore.pu4)=1.7466
-.nodeset v(xch.xcore.pu5)=1.7298
-.nodeset v(xch.xcore.pu6)=1.7106
-.nodeset v(xch.xcore.pu7)=1.6878
-.nodeset v(xch.xcore.pu8)=1.6590
-.nodeset v(xch.xcore.pu9)=1.6175
+.nodeset v(xch.xcore.pg)={vdd-0.4266}
+.nodeset v(xch.xcore.pu1)={vdd-0.0118}
+.nodeset v(xch.xcore.pu2)={vdd-0.0245}
+.nodeset v(xch.xcore.pu3)={vdd-0.0383}
+.nodeset v(xch.xcore.pu4)={vdd-0.0534}
+.nodeset v(xch.xcore.pu5)={vdd-0.0702}
+.nodeset v(xch.xcore.pu6)={vdd-0.0894}
+.nodeset v(xch.xcore.pu7)={vdd-0.1122}
+.nodeset v(xch.xcore.pu8)={vdd-0.1410}
+.nodeset v(xch.xcore.pu9)={vdd-0.1825}
 .nodeset v(xch.xcore.rdyb)=0.0000
-.nodeset v(xch.xcore.rdycap)=1.8000
-.nodeset v(xch.xcore.sc)=1.5372
+.nodeset v(xch.xcore.rdycap)={vdd-0.0000}
+.nodeset v(xch.xcore.sc)={vdd-0.2628}
 .nodeset v(xch.xcore.sense)=0.0008
-.nodeset v(xch.xcore.sg)=1.5390
-.nodeset v(xch.xcore.sn)=1.5913
-.nodeset v(xch.xcore.sp1)=1.5917
-.nodeset v(xch.xcore.sp2)=1.5963
-.nodeset v(xch.xcore.st)=1.8000
-.nodeset v(xch.xcore.vcn)=1.0336
-.nodeset v(xch.xcore.vcp)=1.1871
+.nodeset v(xch.xcore.sg)={vdd-0.2610}
+.nodeset v(xch.xcore.sn)={vdd-0.2087}
+.nodeset v(xch.xcore.sp1)={vdd-0.2083}
+.nodeset v(xch.xcore.sp2)={vdd-0.2037}
+.nodeset v(xch.xcore.st)={vdd-0.0000}
+.nodeset v(xch.xcore.vcn)={vdd-0.7664}
+.nodeset v(xch.xcore.vcp)={vdd-0.6129}
 .nodeset v(xch.xcore.xrf1.rb)=0.7802
 .nodeset v(xch.xcore.xrf2.rb)=0.7802
 .nodeset v(xch.xcore.xrf3.rb)=0.7802
@@ -51,7 +51,7 @@
 .nodeset v(xch.xgain.fb)=0.7802
 .nodeset v(xch.xgain.ibamp)=0.5567
 .nodeset v(xch.xgain.ibbuf)=0.5567
-.nodeset v(xch.xgain.pbias)=1.3297
+.nodeset v(xch.xgain.pbias)={vdd-0.4703}
 .nodeset v(xch.xgain.rf1)=0.5068
 .nodeset v(xch.xgain.rf2)=0.5317
 .nodeset v(xch.xgain.rf3)=0.5565
@@ -67,18 +67,18 @@
 .nodeset v(xch.xgain.rg2)=0.8300
 .nodeset v(xch.xgain.tap)=0.8549
 .nodeset v(xch.xgain.vofs)=0.8548
-.nodeset v(xch.xgain.xamp.cz)=1.2591
-.nodeset v(xch.xgain.xamp.m)=1.2478
+.nodeset v(xch.xgain.xamp.cz)={vdd-0.5409}
+.nodeset v(xch.xgain.xamp.m)={vdd-0.5522}
 .nodeset v(xch.xgain.xamp.nbias)=0.5552
 .nodeset v(xch.xgain.xamp.tail)=0.3592
-.nodeset v(xch.xgain.xamp.x)=1.2591
-.nodeset v(xch.xgain.xamp.xrz.rb)=1.2591
-.nodeset v(xch.xgain.xbuf.cz)=1.2366
-.nodeset v(xch.xgain.xbuf.m)=1.2471
+.nodeset v(xch.xgain.xamp.x)={vdd-0.5409}
+.nodeset v(xch.xgain.xamp.xrz.rb)={vdd-0.5409}
+.nodeset v(xch.xgain.xbuf.cz)={vdd-0.5634}
+.nodeset v(xch.xgain.xbuf.m)={vdd-0.5529}
 .nodeset v(xch.xgain.xbuf.nbias)=0.5552
 .nodeset v(xch.xgain.xbuf.tail)=0.4219
-.nodeset v(xch.xgain.xbuf.x)=1.2366
-.nodeset v(xch.xgain.xbuf.xrz.rb)=1.2366
+.nodeset v(xch.xgain.xbuf.x)={vdd-0.5634}
+.nodeset v(xch.xgain.xbuf.xrz.rb)={vdd-0.5634}
 .nodeset v(xch.xgain.xdiv.bottom1)=0.7960
 .nodeset v(xch.xgain.xdiv.bottom2)=0.7463
 .nodeset v(xch.xgain.xdiv.bottom3)=0.6965
@@ -127,12 +127,12 @@
 .nodeset v(xch.xgain.xdiv.tap29)=0.8470
 .nodeset v(xch.xgain.xdiv.tap30)=0.8464
 .nodeset v(xch.xgain.xdiv.tap31)=0.8458
-.nodeset v(xch.xgain.xdiv.top1)=1.1516
-.nodeset v(xch.xgain.xdiv.top2)=1.1038
-.nodeset v(xch.xgain.xdiv.top3)=1.0559
-.nodeset v(xch.xgain.xdiv.top4)=1.0081
-.nodeset v(xch.xgain.xdiv.top5)=0.9603
-.nodeset v(xch.xgain.xdiv.top6)=0.9125
+.nodeset v(xch.xgain.xdiv.top1)={vdd-0.6484}
+.nodeset v(xch.xgain.xdiv.top2)={vdd-0.6962}
+.nodeset v(xch.xgain.xdiv.top3)={vdd-0.7441}
+.nodeset v(xch.xgain.xdiv.top4)={vdd-0.7919}
+.nodeset v(xch.xgain.xdiv.top5)={vdd-0.8397}
+.nodeset v(xch.xgain.xdiv.top6)={vdd-0.8875}
 .nodeset v(xch.xgain.xdiv.xrbottom0.rb)=0.8451
 .nodeset v(xch.xgain.xdiv.xrbottom1.rb)=0.7953
 .nodeset v(xch.xgain.xdiv.xrbottom2.rb)=0.7456
@@ -181,13 +181,13 @@
 .nodeset v(xch.xgain.xdiv.xrstep28.rb)=0.8474
 .nodeset v(xch.xgain.xdiv.xrstep29.rb)=0.8468
 .nodeset v(xch.xgain.xdiv.xrstep30.rb)=0.8462
-.nodeset v(xch.xgain.xdiv.xrtop0.rb)=1.1987
-.nodeset v(xch.xgain.xdiv.xrtop1.rb)=1.1509
-.nodeset v(xch.xgain.xdiv.xrtop2.rb)=1.1031
-.nodeset v(xch.xgain.xdiv.xrtop3.rb)=1.0553
-.nodeset v(xch.xgain.xdiv.xrtop4.rb)=1.0074
-.nodeset v(xch.xgain.xdiv.xrtop5.rb)=0.9596
-.nodeset v(xch.xgain.xdiv.xrtop6.rb)=0.9118
+.nodeset v(xch.xgain.xdiv.xrtop0.rb)={vdd-0.6013}
+.nodeset v(xch.xgain.xdiv.xrtop1.rb)={vdd-0.6491}
+.nodeset v(xch.xgain.xdiv.xrtop2.rb)={vdd-0.6969}
+.nodeset v(xch.xgain.xdiv.xrtop3.rb)={vdd-0.7447}
+.nodeset v(xch.xgain.xdiv.xrtop4.rb)={vdd-0.7926}
+.nodeset v(xch.xgain.xdiv.xrtop5.rb)={vdd-0.8404}
+.nodeset v(xch.xgain.xdiv.xrtop6.rb)={vdd-0.8882}
 .nodeset v(xch.xgain.xrf1.rb)=0.4821
 .nodeset v(xch.xgain.xrf2.rb)=0.5069
 .nodeset v(xch.xgain.xrf3.rb)=0.5318
@@ -205,18 +205,18 @@
 .nodeset v(xch.xgain.xrg3.rb)=0.8301
 .nodeset v(xch.xtestbuf.xamp.bl)=0.1477
 .nodeset v(xch.xtestbuf.xamp.br)=0.1730
-.nodeset v(xch.xtestbuf.xamp.cz)=1.8000
-.nodeset v(xch.xtestbuf.xamp.fl)=1.7545
-.nodeset v(xch.xtestbuf.xamp.fr)=1.7867
-.nodeset v(xch.xtestbuf.xamp.hs)=1.6362
+.nodeset v(xch.xtestbuf.xamp.cz)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.fl)={vdd-0.0455}
+.nodeset v(xch.xtestbuf.xamp.fr)={vdd-0.0133}
+.nodeset v(xch.xtestbuf.xamp.hs)={vdd-0.1638}
 .nodeset v(xch.xtestbuf.xamp.m)=0.1759
 .nodeset v(xch.xtestbuf.xamp.nb)=0.0000
 .nodeset v(xch.xtestbuf.xamp.nc)=0.3335
-.nodeset v(xch.xtestbuf.xamp.pb)=1.8000
-.nodeset v(xch.xtestbuf.xamp.pc)=1.7829
+.nodeset v(xch.xtestbuf.xamp.pb)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.pc)={vdd-0.0171}
 .nodeset v(xch.xtestbuf.xamp.tail)=0.0906
-.nodeset v(xch.xtestbuf.xamp.x)=1.8000
-.nodeset v(xch.xtestbuf.xamp.xrz.rb)=1.8000
+.nodeset v(xch.xtestbuf.xamp.x)={vdd-0.0000}
+.nodeset v(xch.xtestbuf.xamp.xrz.rb)={vdd-0.0000}
 .nodeset v(xch.xtripdac.bottom1)=0.3775
 .nodeset v(xch.xtripdac.bottom2)=0.3644
 .nodeset v(xch.xtripdac.bottom3)=0.3514
@@ -262,28 +262,28 @@
 .nodeset v(xch.xtripdac.tap13)=0.4134
 .nodeset v(xch.xtripdac.tap14)=0.4018
 .nodeset v(xch.xtripdac.tap15)=0.3905
-.nodeset v(xch.xtripdac.top1)=1.1864
-.nodeset v(xch.xtripdac.top2)=1.1733
-.nodeset v(xch.xtripdac.top3)=1.1603
-.nodeset v(xch.xtripdac.top4)=1.1473
-.nodeset v(xch.xtripdac.top5)=1.1342
-.nodeset v(xch.xtripdac.top6)=1.1212
-.nodeset v(xch.xtripdac.top7)=1.1081
-.nodeset v(xch.xtripdac.top8)=1.0951
-.nodeset v(xch.xtripdac.top9)=1.0821
-.nodeset v(xch.xtripdac.top10)=1.0690
-.nodeset v(xch.xtripdac.top11)=1.0560
-.nodeset v(xch.xtripdac.top12)=1.0430
-.nodeset v(xch.xtripdac.top13)=1.0299
-.nodeset v(xch.xtripdac.top14)=1.0169
-.nodeset v(xch.xtripdac.top15)=1.0038
-.nodeset v(xch.xtripdac.top16)=0.9908
-.nodeset v(xch.xtripdac.top17)=0.9778
-.nodeset v(xch.xtripdac.top18)=0.9647
-.nodeset v(xch.xtripdac.top19)=0.9517
-.nodeset v(xch.xtripdac.top20)=0.9386
-.nodeset v(xch.xtripdac.top21)=0.9256
-.nodeset v(xch.xtripdac.top22)=0.9126
+.nodeset v(xch.xtripdac.top1)={vdd-0.6136}
+.nodeset v(xch.xtripdac.top2)={vdd-0.6267}
+.nodeset v(xch.xtripdac.top3)={vdd-0.6397}
+.nodeset v(xch.xtripdac.top4)={vdd-0.6527}
+.nodeset v(xch.xtripdac.top5)={vdd-0.6658}
+.nodeset v(xch.xtripdac.top6)={vdd-0.6788}
+.nodeset v(xch.xtripdac.top7)={vdd-0.6919}
+.nodeset v(xch.xtripdac.top8)={vdd-0.7049}
+.nodeset v(xch.xtripdac.top9)={vdd-0.7179}
+.nodeset v(xch.xtripdac.top10)={vdd-0.7310}
+.nodeset v(xch.xtripdac.top11)={vdd-0.7440}
+.nodeset v(xch.xtripdac.top12)={vdd-0.7570}
+.nodeset v(xch.xtripdac.top13)={vdd-0.7701}
+.nodeset v(xch.xtripdac.top14)={vdd-0.7831}
+.nodeset v(xch.xtripdac.top15)={vdd-0.7962}
+.nodeset v(xch.xtripdac.top16)={vdd-0.8092}
+.nodeset v(xch.xtripdac.top17)={vdd-0.8222}
+.nodeset v(xch.xtripdac.top18)={vdd-0.8353}
+.nodeset v(xch.xtripdac.top19)={vdd-0.8483}
+.nodeset v(xch.xtripdac.top20)={vdd-0.8614}
+.nodeset v(xch.xtripdac.top21)={vdd-0.8744}
+.nodeset v(xch.xtripdac.top22)={vdd-0.8874}
 .nodeset v(xch.xtripdac.top23)=0.8995
 .nodeset v(xch.xtripdac.top24)=0.8865
 .nodeset v(xch.xtripdac.top25)=0.8734
@@ -353,29 +353,29 @@
 .nodeset v(xch.xtripdac.xrstep12.rb)=0.4243
 .nodeset v(xch.xtripdac.xrstep13.rb)=0.4124
 .nodeset v(xch.xtripdac.xrstep14.rb)=0.4008
-.nodeset v(xch.xtripdac.xrtop0.rb)=1.1984
-.nodeset v(xch.xtripdac.xrtop1.rb)=1.1853
-.nodeset v(xch.xtripdac.xrtop2.rb)=1.1723
-.nodeset v(xch.xtripdac.xrtop3.rb)=1.1593
-.nodeset v(xch.xtripdac.xrtop4.rb)=1.1462
-.nodeset v(xch.xtripdac.xrtop5.rb)=1.1332
-.nodeset v(xch.xtripdac.xrtop6.rb)=1.1201
-.nodeset v(xch.xtripdac.xrtop7.rb)=1.1071
-.nodeset v(xch.xtripdac.xrtop8.rb)=1.0941
-.nodeset v(xch.xtripdac.xrtop9.rb)=1.0810
-.nodeset v(xch.xtripdac.xrtop10.rb)=1.0680
-.nodeset v(xch.xtripdac.xrtop11.rb)=1.0549
-.nodeset v(xch.xtripdac.xrtop12.rb)=1.0419
-.nodeset v(xch.xtripdac.xrtop13.rb)=1.0289
-.nodeset v(xch.xtripdac.xrtop14.rb)=1.0158
-.nodeset v(xch.xtripdac.xrtop15.rb)=1.0028
-.nodeset v(xch.xtripdac.xrtop16.rb)=0.9897
-.nodeset v(xch.xtripdac.xrtop17.rb)=0.9767
-.nodeset v(xch.xtripdac.xrtop18.rb)=0.9637
-.nodeset v(xch.xtripdac.xrtop19.rb)=0.9506
-.nodeset v(xch.xtripdac.xrtop20.rb)=0.9376
-.nodeset v(xch.xtripdac.xrtop21.rb)=0.9245
-.nodeset v(xch.xtripdac.xrtop22.rb)=0.9115
+.nodeset v(xch.xtripdac.xrtop0.rb)={vdd-0.6016}
+.nodeset v(xch.xtripdac.xrtop1.rb)={vdd-0.6147}
+.nodeset v(xch.xtripdac.xrtop2.rb)={vdd-0.6277}
+.nodeset v(xch.xtripdac.xrtop3.rb)={vdd-0.6407}
+.nodeset v(xch.xtripdac.xrtop4.rb)={vdd-0.6538}
+.nodeset v(xch.xtripdac.xrtop5.rb)={vdd-0.6668}
+.nodeset v(xch.xtripdac.xrtop6.rb)={vdd-0.6799}
+.nodeset v(xch.xtripdac.xrtop7.rb)={vdd-0.6929}
+.nodeset v(xch.xtripdac.xrtop8.rb)={vdd-0.7059}
+.nodeset v(xch.xtripdac.xrtop9.rb)={vdd-0.7190}
+.nodeset v(xch.xtripdac.xrtop10.rb)={vdd-0.7320}
+.nodeset v(xch.xtripdac.xrtop11.rb)={vdd-0.7451}
+.nodeset v(xch.xtripdac.xrtop12.rb)={vdd-0.7581}
+.nodeset v(xch.xtripdac.xrtop13.rb)={vdd-0.7711}
+.nodeset v(xch.xtripdac.xrtop14.rb)={vdd-0.7842}
+.nodeset v(xch.xtripdac.xrtop15.rb)={vdd-0.7972}
+.nodeset v(xch.xtripdac.xrtop16.rb)={vdd-0.8103}
+.nodeset v(xch.xtripdac.xrtop17.rb)={vdd-0.8233}
+.nodeset v(xch.xtripdac.xrtop18.rb)={vdd-0.8363}
+.nodeset v(xch.xtripdac.xrtop19.rb)={vdd-0.8494}
+.nodeset v(xch.xtripdac.xrtop20.rb)={vdd-0.8624}
+.nodeset v(xch.xtripdac.xrtop21.rb)={vdd-0.8755}
+.nodeset v(xch.xtripdac.xrtop22.rb)={vdd-0.8885}
 .nodeset v(xch.xtripdac.xrtop23.rb)=0.8985
 .nodeset v(xch.xtripdac.xrtop24.rb)=0.8854
 .nodeset v(xch.xtripdac.xrtop25.rb)=0.8724

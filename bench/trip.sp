@@ -3,6 +3,10 @@ Slivet trip: rising and falling trip temperature of each code after the 27 C tri
 .include fixture.spice
 .include nodeset_hot.spice
 
+* from the node sets a hot point converges in a few hundred newton steps; the default limit
+* falls back to gmin stepping at every point, which is ten times slower
+.option itl1=2000 itl2=2000
+
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
@@ -34,18 +38,24 @@ cot_release ot_release 0 120f
 
 .include trim.spice
 
-* Each code is bisected to 0.25 C, 8 points for the trip and 8 for the release; the mismatch
-* runs take codes 0, 8 and 15 only.
+* Each code is bisected from a 16 C bracket. The run at tt without mismatch takes all 16 codes
+* to 0.25 C; the other corners and the mismatch runs take codes 0, 8 and 15 to 0.5 C, because
+* a point costs several seconds there and the tap tree's wiring does not change with the corner.
 .control
 save ot ot_release
-if mismatch > 0
-  set codes = ( 0 8 15 )
-else
-  set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-end
 setplot new
 set keep = $curplot
 let half = vdd_corner / 2
+let run_mismatch = mismatch
+print run_mismatch > trip_mismatch.txt
+let points = 7
+set codes = ( 0 8 15 )
+if mismatch = 0
+  if vdd_corner = 1.8
+    let points = 8
+    set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+  end
+end
 foreach code $codes
   alter vtrip0 dc = vdd_corner * ($code - 2 * floor($code / 2))
   alter vtrip1 dc = vdd_corner * (floor($code / 2) - 2 * floor($code / 4))
@@ -61,10 +71,10 @@ foreach code $codes
       let low = nominal - 20
       let high = nominal
     end
-    let record_t = vector(8)
-    let record_v = vector(8)
+    let record_t = vector(points)
+    let record_v = vector(points)
     let k = 0
-    while k < 8
+    while k < points
       if k = 0
         let point = low
       else

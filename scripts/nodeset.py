@@ -53,6 +53,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default=str(ROOT / "bench" / "nodeset.spice"))
     parser.add_argument("--temp", type=float, default=27.0, help="die temperature of the operating point")
+    parser.add_argument("--core", action="store_true", help="only the core's nodes, named as an instance xcore at the top")
     parser.add_argument("--work", default=str(ROOT / "build" / "nodeset"))
     args = parser.parse_args()
     work = Path(args.work)
@@ -71,12 +72,20 @@ def main():
         sys.stderr.write(f"ngspice failed, see {work / 'op.log'}\n")
         return 1
     trip = 15 if args.temp > 100 else 8
-    lines = [f"* operating point of the channel at tt, {args.temp:g} C, 1.80 V, TRIM 16, TRIP {trip}, without its logic and selected nodes, typed out by scripts/nodeset.py"]
+    lines = [f"* operating point of the {'core in the ' if args.core else ''}channel at tt, {args.temp:g} C, 1.80 V, TRIM 16, TRIP {trip}, without its logic and selected nodes, typed out by scripts/nodeset.py"]
     for text in record.read_text().splitlines():
         match = re.match(r"\s*(xch\.[\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text)
         if match and not SKIP.search(match.group(1)):
-            lines.append(f".nodeset v({match.group(1)})={float(match.group(2)):.4f}")
-    if len(lines) < 100:
+            node = match.group(1)
+            if args.core:
+                if not node.startswith("xch.xcore."):
+                    continue
+                node = node[len("xch."):]
+            volts = float(match.group(2))
+            # nodes in the upper half follow the supply, which the corners move by 0.18 V
+            guess = f"{{vdd-{1.8 - volts:.4f}}}" if volts > 0.9 else f"{volts:.4f}"
+            lines.append(f".nodeset v({node})={guess}")
+    if len(lines) < (30 if args.core else 100):
         sys.stderr.write(f"{record}: too few node voltages ({len(lines) - 1})\n")
         return 1
     Path(args.out).write_text("\n".join(lines) + "\n")

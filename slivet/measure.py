@@ -38,6 +38,24 @@ def read_columns(path, count):
     return x, [data[:, column + 1] for column in range(0, 2 * count, 2)]
 
 
+def read_flag(path, name):
+    """A 0/1 flag that a deck printed as `name = value`; missing or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record")
+    for line in path.read_text().splitlines():
+        parts = [part.strip() for part in line.split("=")]
+        if len(parts) == 2 and parts[0] == name:
+            try:
+                value = float(parts[1])
+            except ValueError:
+                break
+            if value in (0.0, 1.0):
+                return bool(value)
+            break
+    raise MeasurementError(f"{path}: no 0 or 1 value for {name}")
+
+
 def _checked(x, y, least=2):
     x, y = np.asarray(x, float), np.asarray(y, float)
     if x.shape != y.shape or x.ndim != 1 or len(x) < least:

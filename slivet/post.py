@@ -94,10 +94,12 @@ def _bisection(path):
 def trip(folder):
     """Trip and release of each code from bisected dc points.
 
-    The mismatch runs record codes 0, 8 and 15 only. Their release comes from a second
-    comparator with its own mismatch draw, so the hysteresis is printed from full runs only.
+    The run at tt without mismatch records all 16 codes, the others codes 0, 8 and 15. In a
+    mismatch run the release comes from a second comparator with its own mismatch draw, so
+    the hysteresis is printed from the runs without mismatch only.
     """
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    mismatch = measure.read_flag(folder / "trip_mismatch.txt", "run_mismatch")
     present = [code for code in CODES if (folder / f"trip_rise{code}.dat").is_file()]
     if present not in ([0, 8, 15], list(CODES)):
         raise MeasurementError(f"trip records for codes {present}: expected 0, 8 and 15, or all 16")
@@ -111,10 +113,10 @@ def trip(folder):
         show(f"rising_c_code{code}", rising)
         show(f"falling_c_code{code}", falling)
     show("error_c", measure.worst(errors))
-    if len(present) == len(CODES):
-        show("hysteresis_c", measure.worst(spans, target=10.0))
-    else:
+    if mismatch:
         print("note: mismatch run, hysteresis is taken from the runs without mismatch")
+    else:
+        show("hysteresis_c", measure.worst(spans, target=10.0))
 
 
 def channel(folder):

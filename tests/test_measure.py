@@ -193,3 +193,25 @@ def test_record_read(tmp_path):
     path.write_text(" 1 5 1 7\n 2 6 2 8\n")
     x, (first, second) = measure.read_columns(path, 2)
     assert list(x) == [1, 2] and list(first) == [5, 6] and list(second) == [7, 8]
+
+
+def test_read_flag_values(tmp_path):
+    on = tmp_path / "on.txt"
+    on.write_text("run_mismatch = 1.000000e+00\n")
+    off = tmp_path / "off.txt"
+    off.write_text("run_mismatch = 0.000000e+00\n")
+    assert measure.read_flag(on, "run_mismatch") is True
+    assert measure.read_flag(off, "run_mismatch") is False
+
+
+def test_read_flag_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_flag(tmp_path / "absent.txt", "run_mismatch")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("run_mismatch = maybe\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_flag(garbled, "run_mismatch")
+    other = tmp_path / "other.txt"
+    other.write_text("run_mismatch = 0.5\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_flag(other, "run_mismatch")
