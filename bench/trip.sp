@@ -38,9 +38,11 @@ cot_release ot_release 0 120f
 
 .include trim.spice
 
-* Each code is bisected from a 16 C bracket. The run at tt without mismatch takes all 16 codes
-* to 0.25 C; the other corners and the mismatch runs take codes 0, 8 and 15 to 0.5 C, because
+* Each code is bisected from a bracket reaching 15 C above its trip. The run at tt without mismatch
+* takes all 16 codes to 0.2 C; the other corners and the mismatch runs take codes 0, 8 and 15 to
+* 0.4 C, because
 * a point costs several seconds there and the tap tree's wiring does not change with the corner.
+* The mismatch runs bisect the trip only, since their release would come from another draw.
 .control
 save ot ot_release
 setplot new
@@ -48,11 +50,11 @@ set keep = $curplot
 let half = vdd_corner / 2
 let run_mismatch = mismatch
 print run_mismatch > trip_mismatch.txt
-let points = 7
+let points = 8
 set codes = ( 0 8 15 )
 if mismatch = 0
   if vdd_corner = 1.8
-    let points = 8
+    let points = 9
     set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
   end
 end
@@ -63,13 +65,17 @@ foreach code $codes
   alter vtrip3 dc = vdd_corner * floor($code / 8)
   let nominal = 85 + 4 * $code
 
-  foreach side 0 1
+  set sides = ( 0 1 )
+  if mismatch > 0
+    set sides = ( 0 )
+  end
+  foreach side $sides
     if $side = 0
       let low = nominal - 8
-      let high = nominal + 8
+      let high = nominal + 15
     else
       let low = nominal - 20
-      let high = nominal
+      let high = nominal + 15
     end
     let record_t = vector(points)
     let record_v = vector(points)

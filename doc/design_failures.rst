@@ -149,3 +149,32 @@ Comparator, first cuts
 - One wide device against another in the width-ratio test gave a negative offset
   from the model's width binning; the pair and its release units are repeated
   unit instances.
+
+Trip error with mismatch and at ff_hot
+--------------------------------------
+
+Over 20 mismatch samples at tt the trim code spread over 0 to 31 and the worst
+trip error was -7.4 and +7.6 C (trip bench, mismatch runs of ``signoff run``).
+At x near 3.3 a mirror error dM/M moves vtemp by about 1 V times dM/M, so the
+0.7% sigma of the first cut's PMOS mirror gives several degrees of untrimmed
+offset, which clamps the trim, and a slope error that the one-point trim keeps.
+At ff_hot without mismatch code 15 trips at 159.6 C (+14.6 C): at ff the core's
+slope at the hot end is -0.39 mV/C against -0.55 mV/C at tt, so the curve that
+places the taps does not hold there. Both follow from the core's ratio drift and
+its x-squared sensitivity, and stay open with the core's nonlinearity.
+
+Hysteresis at the corners
+-------------------------
+
+At ff_hot the release of code 15 lies 18.8 C below its trip, because the same
+32 mV offset meets a vamp slope of 1.9 mV/C. At ss_cold the bench's release
+comparator did not hold its tripped start from the node sets, and the release
+read at the trip (the hysteresis printed as -0.19 C); this is a bench fault, not
+a circuit figure, and stays open with the row.
+
+Trip bench brackets
+-------------------
+
+With a bracket of 8 C above the trip, code 15 at ff_hot never tripped inside it
+and the release bisection started below the trip, where the release comparator
+can land either way. Both brackets now reach 15 C above the programmed trip.

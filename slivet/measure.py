@@ -106,6 +106,20 @@ def crossing(x, y, level, rising):
     return None
 
 
+def rising_trip(temp, ot, high):
+    """Trip temperature from a heating sweep alone: OT low at its start, rising once."""
+    temp, ot = _checked(temp, ot)
+    if np.any(np.diff(temp) <= 0):
+        raise MeasurementError("the heating sweep does not rise in temperature")
+    level = high / 2
+    if ot[0] > level:
+        raise MeasurementError("OT is already high at the start of the heating sweep")
+    trip = crossing(temp, ot, level, rising=True)
+    if trip is None:
+        raise MeasurementError("OT never rose in the heating sweep")
+    return trip
+
+
 def trip_points(rising_temp, rising_ot, falling_temp, falling_ot, high):
     """Trip and release temperatures from a heating and a cooling sweep of the die.
 

@@ -94,9 +94,9 @@ def _bisection(path):
 def trip(folder):
     """Trip and release of each code from bisected dc points.
 
-    The run at tt without mismatch records all 16 codes, the others codes 0, 8 and 15. In a
-    mismatch run the release comes from a second comparator with its own mismatch draw, so
-    the hysteresis is printed from the runs without mismatch only.
+    The run at tt without mismatch records all 16 codes, the others codes 0, 8 and 15. The
+    release comes from a second comparator with its own mismatch draw, so a mismatch run
+    records the trip only, and the hysteresis is printed from the runs without mismatch.
     """
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     mismatch = measure.read_flag(folder / "trip_mismatch.txt", "run_mismatch")
@@ -106,15 +106,18 @@ def trip(folder):
     errors, spans = [], []
     for code in present:
         rise_temp, rise_ot = _bisection(folder / f"trip_rise{code}.dat")
-        fall_temp, fall_ot = _bisection(folder / f"trip_fall{code}.dat")
-        rising, falling = measure.trip_points(rise_temp, rise_ot, fall_temp[::-1], fall_ot[::-1], high)
+        if mismatch:
+            rising = measure.rising_trip(rise_temp, rise_ot, high)
+        else:
+            fall_temp, fall_ot = _bisection(folder / f"trip_fall{code}.dat")
+            rising, falling = measure.trip_points(rise_temp, rise_ot, fall_temp[::-1], fall_ot[::-1], high)
+            spans.append(rising - falling)
+            show(f"falling_c_code{code}", falling)
         errors.append(rising - trip_temperature(code))
-        spans.append(rising - falling)
         show(f"rising_c_code{code}", rising)
-        show(f"falling_c_code{code}", falling)
     show("error_c", measure.worst(errors))
     if mismatch:
-        print("note: mismatch run, hysteresis is taken from the runs without mismatch")
+        print("note: mismatch run, the release and the hysteresis are taken from the runs without mismatch")
     else:
         show("hysteresis_c", measure.worst(spans, target=10.0))
 

@@ -215,3 +215,12 @@ def test_read_flag_missing_or_garbled(tmp_path):
     other.write_text("run_mismatch = 0.5\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_flag(other, "run_mismatch")
+
+
+def test_rising_trip_known_and_swapped():
+    temp = np.array([80.0, 84.0, 86.0, 90.0])
+    assert measure.rising_trip(temp, np.array([0.0, 0.0, 1.8, 1.8]), 1.8) == pytest.approx(85.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_trip(temp, np.array([1.8, 1.8, 0.0, 0.0]), 1.8)
+    with pytest.raises(measure.MeasurementError):
+        measure.rising_trip(temp, np.zeros(4), 1.8)

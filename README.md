@@ -35,25 +35,26 @@ schematic with estimated wire loads, at tt, 27 C and 1.80 V unless the row sets
 the temperature. The other corners are run by `signoff run`; rows not met there
 are in signoff/pending with their best figure.
 
-| Row | Limit | Figure at tt | Bench | Source |
+| Row | Limit | Figure (tt unless a corner is named) | Bench | Source |
 |---|---|---|---|---|
-| core_nonlinearity | at most 1.5 C | RESULT_NL | core | schematic |
-| core_supply_shift | at most 1.0 C | RESULT_SUPPLY | core | schematic |
-| startup_core_current | 1 to 10 uA | RESULT_CORE_UA | startup, 1 us and 10 ms ramps | schematic |
-| startup_share | at most 1% | RESULT_SHARE | startup | schematic |
-| operating_points | exactly 1 | RESULT_OPP | oppoints | schematic |
-| gain_output_low | at least 0.2 V | RESULT_OUTMIN | gain | schematic |
-| gain_output_high | at most 1.4 V | RESULT_OUTMAX | gain | schematic |
-| trim_step | 0.25 to 0.75 C | RESULT_TRIM | gain, all 32 codes | schematic |
-| gain_stability | at least 45 deg | RESULT_GPM | gainloop | schematic |
-| follower_stability (own row) | at least 45 deg | RESULT_FPM | gainloop | schematic |
-| trip_error | within 5 C | RESULT_TRIP | trip, all 16 codes | schematic |
-| hysteresis | 7 to 13 C | RESULT_HYST | trip, all 16 codes | schematic |
-| noise | at most 0.2 C rms | RESULT_NOISE | noise, .noise estimate | schematic |
-| test_current | at most 100 uA | RESULT_CURRENT | current | schematic |
-| test_pin | within 2 mV | RESULT_TESTPIN | testpin, -40, 27 and 150 C | schematic |
-| buffer_stability | at least 45 deg | RESULT_BPM | bufloop | schematic |
-| function_typical | within 1 code | RESULT_FUNC | channel, 95 and 135 C | schematic |
+| core_nonlinearity | at most 1.5 C | 21.5 C | core | schematic |
+| core_supply_shift | at most 1.0 C | 0.72 C | core | schematic |
+| startup_core_current | 1 to 10 uA | 3.93 uA | startup, 1 us and 10 ms ramps | schematic |
+| startup_share | at most 1% | 0.013% | startup | schematic |
+| operating_points | exactly 1 | 1 | oppoints | schematic |
+| gain_output_low | at least 0.2 V | 0.338 V | gain | schematic |
+| gain_output_high | at most 1.4 V | 1.265 V | gain | schematic |
+| trim_step | 0.25 to 0.75 C | 0.49 to 0.56 C | gain, all 32 codes | schematic |
+| gain_stability | at least 45 deg | 65.4 deg (follower; gain loop 77.0) | gainloop | schematic |
+| follower_stability (own row) | at least 45 deg | 65.4 deg | gainloop | schematic |
+| trip_error | within 5 C | +0.13 C without mismatch; -7.4 to +7.6 C over 20 mismatch samples; +14.6 C at ff_hot, code 15 | trip, all 16 codes | schematic |
+| hysteresis | 7 to 13 C | 8.1 to 10.3 C; 18.8 C at ff_hot, code 15 | trip, all 16 codes | schematic |
+| noise | at most 0.2 C rms | 0.141 C | noise, .noise estimate | schematic |
+| test_current | at most 100 uA | 42.8 uA | current | schematic |
+| test_pin | within 2 mV | 0.21 mV worst, at 150 C | testpin, -40, 27 and 150 C | schematic |
+| buffer_stability | at least 45 deg | 66.2 deg | bufloop | schematic |
+| function_typical | within 1 code | 0 codes at 95 and 135 C | channel, 95 and 135 C | schematic |
+| function_corners | within 1 code | +1 code at ss_cold, -1 code at ff_hot (135 C) | channel | schematic |
 
 ## Pins
 
