@@ -158,7 +158,7 @@ trip error was -7.4 and +7.6 C (trip bench, mismatch runs of ``signoff run``).
 At x near 3.3 a mirror error dM/M moves vtemp by about 1 V times dM/M, so the
 0.7% sigma of the first cut's PMOS mirror gives several degrees of untrimmed
 offset, which clamps the trim, and a slope error that the one-point trim keeps.
-At ff_hot without mismatch code 15 trips at 159.6 C (+14.6 C): at ff the core's
+At ff_hot without mismatch code 15 trips at 159.5 C (+14.5 C): at ff the core's
 slope at the hot end is -0.39 mV/C against -0.55 mV/C at tt, so the curve that
 places the taps does not hold there. Both follow from the core's ratio drift and
 its x-squared sensitivity, and stay open with the core's nonlinearity.
@@ -166,10 +166,10 @@ its x-squared sensitivity, and stay open with the core's nonlinearity.
 Hysteresis at the corners
 -------------------------
 
-At ff_hot the release of code 15 lies 18.8 C below its trip, because the same
+At ff_hot the release of code 15 lies 18.3 C below its trip, because the same
 32 mV offset meets a vamp slope of 1.9 mV/C. At ss_cold the bench's release
 comparator did not hold its tripped start from the node sets, and the release
-read at the trip (the hysteresis printed as -0.19 C); this is a bench fault, not
+read at the trip (the hysteresis printed as -0.19 and -0.37 C in two runs); this is a bench fault, not
 a circuit figure, and stays open with the row.
 
 Trip bench brackets

@@ -30,10 +30,11 @@ model are not built.
 
 ## Results
 
-Figures are from `signoff sim signoff/slivet.toml BENCH --corner tt`, on the
+Figures are from `signoff run signoff/slivet.toml` (SIGNOFF OPEN, 37 minutes on
+8 cores) and `signoff sim signoff/slivet.toml BENCH --corner tt`, on the
 schematic with estimated wire loads, at tt, 27 C and 1.80 V unless the row sets
-the temperature. The other corners are run by `signoff run`; rows not met there
-are in signoff/pending with their best figure.
+the temperature or a corner is named. Rows not met are in signoff/pending with
+their best figure.
 
 | Row | Limit | Figure (tt unless a corner is named) | Bench | Source |
 |---|---|---|---|---|
@@ -47,8 +48,8 @@ are in signoff/pending with their best figure.
 | trim_step | 0.25 to 0.75 C | 0.49 to 0.56 C | gain, all 32 codes | schematic |
 | gain_stability | at least 45 deg | 65.4 deg (follower; gain loop 77.0) | gainloop | schematic |
 | follower_stability (own row) | at least 45 deg | 65.4 deg | gainloop | schematic |
-| trip_error | within 5 C | +0.13 C without mismatch; -7.4 to +7.6 C over 20 mismatch samples; +14.6 C at ff_hot, code 15 | trip, all 16 codes | schematic |
-| hysteresis | 7 to 13 C | 8.1 to 10.3 C; 18.8 C at ff_hot, code 15 | trip, all 16 codes | schematic |
+| trip_error | within 5 C | +0.18 C without mismatch; -7.5 to +7.6 C over 20 mismatch samples; +14.5 C at ff_hot, code 15 | trip, all 16 codes | schematic |
+| hysteresis | 7 to 13 C | 7.8 C worst; 18.3 C at ff_hot, code 15 | trip, all 16 codes | schematic |
 | noise | at most 0.2 C rms | 0.141 C | noise, .noise estimate | schematic |
 | test_current | at most 100 uA | 42.8 uA | current | schematic |
 | test_pin | within 2 mV | 0.21 mV worst, at 150 C | testpin, -40, 27 and 150 C | schematic |
