@@ -62,7 +62,7 @@ Findings on the plan
      - A 5 uA core reaches the 10 uA start-up ceiling at ss and -40 C.
      - risk
      - The cell carries 3.9 uA at 27 C (6.1 uA at ss and -40 C, 2.5 uA at ff
-       and 150 C, scratch runs); the blocks' biases are sized for a third of
+       and 150 C, schematic, startup bench in `signoff run`); the blocks' biases are sized for a third of
        nominal.
      - startup bench, startup_core_current at both ramps.
    * - 7

@@ -6,29 +6,18 @@ node sets rather than from the point before it, so the sweep benches carry this 
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+from kit import ROOT, channel_deck, run
+
 # logic and selected nodes change with the pins, and a wrong guess there costs more than none; the
 # comparator keeps only its state nodes, so that its analog nodes settle to the state that is held;
 # vamp is left to the benches, which set it where their comparators' start needs it
 SKIP = re.compile(r"\.(codeb\d|trimb\d|sel\d+_\d+|selamp|selampb|seltemp|seltempb|tselb|enb|aa|ta|in|vtrip|vamp)$|xcomp\.(left|right|tail|extra|pbias|stack)$")
-CELLS = ["slivet_core", "slivet_ota", "slivet_gain", "slivet_tripdac", "slivet_comp", "slivet_testbuf"]
 
-DECK = """channel operating point at tt, {temp} C
-.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.temp 27
-.param vdd = 1.8
-.param vref = 1.2
-{netlists}
-.include {root}/bench/fixture.spice
-vsupply vdd 0 dc 1.8
+SOURCES = """vsupply vdd 0 dc 1.8
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
 vtrim0 trim0_drive 0 dc 0
@@ -57,19 +46,11 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "nodeset"))
     args = parser.parse_args()
     work = Path(args.work)
-    work.mkdir(parents=True, exist_ok=True)
     record = work / "op.txt"
-    record.unlink(missing_ok=True)
-    netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
-    # same simulator behaviour as the sign-off runs, which moves vtemp by about 1 mV against the default
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    deck = work / "op.sp"
     code_bit = "1.8" if args.temp > 100 else "0"
-    deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record, temp=f"{args.temp:g}", bit=code_bit))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    (work / "op.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not record.is_file():
-        sys.stderr.write(f"ngspice failed, see {work / 'op.log'}\n")
+    deck = channel_deck(f"channel operating point at tt, {args.temp:g} C")
+    deck += SOURCES.format(out=record, temp=f"{args.temp:g}", bit=code_bit)
+    if not run(work, "op", deck, record):
         return 1
     trip = 15 if args.temp > 100 else 8
     lines = [f"* operating point of the {'core in the ' if args.core else ''}channel at tt, {args.temp:g} C, 1.80 V, TRIM 16, TRIP {trip}, without its logic and selected nodes, typed out by scripts/nodeset.py"]

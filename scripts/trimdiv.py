@@ -9,6 +9,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from kit import fet, resistor_length
+
 VREF = 1.2
 CURRENT = 1.0e-6
 GAIN = 5.0
@@ -23,30 +25,14 @@ SEGMENT = 50e3
 END_WIDTH = 0.35
 STEP_WIDTH = 1.41
 
-# res_high_po at tt, 27 C, as the kit's model computes it
-SHEET = 325.0
-HEAD = 345.8312
 
 LEVELS = TAPS.bit_length() - 1
 START = "* trim divider, typed out by scripts/trimdiv.py"
 END = ".ends slivet_gain_trimdiv"
 
 
-def resistor_length(resistance, width):
-    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0)
-    head = HEAD / (effective + 0.1558)
-    return round((resistance - head) * effective / SHEET - 0.247, 2)
-
-
 def resistor(name, a, b, width, length):
     return f"XR{name} {a} {b} vss sky130_fd_pr__res_high_po w={width:g} l={length:g}"
-
-
-def fet(name, drain, gate, source, bulk, kind, width, length, note):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"XM{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width:g} l={length:g} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} $ {note}")
 
 
 def end(label, start, finish, total):

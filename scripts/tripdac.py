@@ -9,6 +9,8 @@ import csv
 import sys
 from pathlib import Path
 
+from kit import fet, resistor_length
+
 VREF = 1.2
 SOURCE = 100.0
 CURRENT = 5.0e-6
@@ -17,30 +19,14 @@ TRIP_STEP = 4.0
 TAPS = 16
 WIDTH = 1.41
 
-# res_high_po at tt, 27 C, as the kit's model computes it
-SHEET = 325.0
-HEAD = 345.8312
 
 LEVELS = TAPS.bit_length() - 1
 START = "* trip string and tap tree, typed out by scripts/tripdac.py"
 DEFAULT_CSV = Path(__file__).resolve().parent.parent / "tests" / "cases" / "vamp_typical.csv"
 
 
-def resistor_length(resistance, width):
-    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0)
-    head = HEAD / (effective + 0.1558)
-    return round((resistance - head) * effective / SHEET - 0.247, 2)
-
-
 def resistor(name, a, b, length, note):
     return f"XR{name} {a} {b} vss sky130_fd_pr__res_high_po w={WIDTH:g} l={length:g} $ {note}"
-
-
-def fet(name, drain, gate, source, bulk, kind, width, length, note):
-    area = round(width * 0.29, 4)
-    perimeter = round(2 * (width + 0.29), 4)
-    return (f"XM{name} {drain} {gate} {source} {bulk} sky130_fd_pr__{kind} w={width:g} l={length:g} "
-            f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} $ {note}")
 
 
 def read_curve(path):

@@ -5,25 +5,14 @@ Writes a CSV of temp_c,vamp_v whose first line says it was typed out by this scr
 """
 
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+from kit import ROOT, channel_deck, run
 
-DECK = """vamp curve at tt, TRIM 16
-.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
-.include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.temp 27
-.param vdd = 1.8
-.param vref = 1.2
-{netlists}
-.include {root}/bench/fixture.spice
-.include {root}/bench/nodeset_hot.spice
+SOURCES = """.include {root}/bench/nodeset_hot.spice
 vsupply vdd 0 dc 1.8
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
@@ -44,8 +33,6 @@ wrdata {out} v(xch.vamp)
 .end
 """
 
-CELLS = ["slivet_core", "slivet_ota", "slivet_gain", "slivet_tripdac", "slivet_comp", "slivet_testbuf"]
-
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
@@ -53,18 +40,9 @@ def main():
     parser.add_argument("--work", default=str(ROOT / "build" / "vamp"))
     args = parser.parse_args()
     work = Path(args.work)
-    work.mkdir(parents=True, exist_ok=True)
-    netlists = "\n".join(f".include {ROOT}/netlist/{cell}.spice" for cell in CELLS)
     record = work / "vamp.dat"
-    record.unlink(missing_ok=True)
-    # same simulator behaviour as the sign-off runs, which moves vtemp by about 1 mV against the default
-    (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    deck = work / "vamp.sp"
-    deck.write_text(DECK.format(pdk=PDK, root=ROOT, netlists=netlists, out=record))
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
-    (work / "vamp.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or not record.is_file():
-        sys.stderr.write(f"ngspice failed, see {work / 'vamp.log'}\n")
+    deck = channel_deck("vamp curve at tt, TRIM 16") + SOURCES.format(root=ROOT, out=record)
+    if not run(work, "vamp", deck, record):
         return 1
     data = np.loadtxt(record, ndmin=2)
     if data.shape[1] != 2 or data.shape[0] != 91:
