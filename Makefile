@@ -1,14 +1,19 @@
 PYTHON ?= python3
 CONFIG = signoff/slivet.toml
 
-.PHONY: all build gmid netlists vamp-curve nodesets test signoff pending clean
+.PHONY: all build gmid netlists layout vamp-curve test signoff pending clean
 
 all: build test
 
-build: gmid netlists
+build: gmid netlists layout
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
+
+# the core and its filter, drawn
+layout:
+	mkdir -p build/gds
+	$(PYTHON) layout/slivet_core.py build/gds/slivet_core.gds
 
 # generated netlists are committed; this rebuilds them and fails if they differ
 netlists:
@@ -19,20 +24,16 @@ netlists:
 	$(PYTHON) scripts/trimdiv.py --netlist build/netlist/slivet_gain.spice
 	diff -u netlist/slivet_gain.spice build/netlist/slivet_gain.spice
 
-# simulated inputs, committed: the typical vamp curve that places the trip taps, and the
-# operating points that the sweep benches start from; rerun after a change to a block
+# simulated input, committed: the typical vamp curve that places the trip taps; rerun after a
+# change to a block
 vamp-curve:
 	$(PYTHON) scripts/vamp_curve.py --out tests/cases/vamp_typical.csv
-
-nodesets:
-	$(PYTHON) scripts/nodeset.py --temp 27 --out bench/nodeset.spice
-	$(PYTHON) scripts/nodeset.py --temp 115 --out bench/nodeset_hot.spice
-	$(PYTHON) scripts/nodeset.py --temp 27 --core --out bench/nodeset_core.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run signoff/slivet_core.toml
 	signoff run $(CONFIG)
 
 pending:

@@ -1,7 +1,6 @@
-Slivet noise: noise at the comparator input, 1 Hz to 1 MHz, estimated from .noise
+Slivet noise: noise at the comparator input, 1 Hz to 1 MHz, from .noise, with the local vamp slope
 
 .include fixture.spice
-.include nodeset.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
@@ -17,16 +16,27 @@ vtrip2 trip2_drive 0 dc 0
 vtrip3 trip3_drive 0 dc 0
 
 .control
-dc temp 22 32 1
-let slope = (v(xch.vamp)[10] - v(xch.vamp)[0]) / 10
-set slope_text = "$&slope"
 
-alter @vreference[acmag] = 1
-noise v(xch.vamp, xch.vtrip) vreference dec 20 1 1meg
+* noise first, so that its plots are noise1 and noise2
+* trip code 0 puts the string's largest source resistance on the comparator
+noise v(xch.vamp, xch.vtrip) vreference dec 20 1 1meg 1
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
+
+* one unit of rf and of rg, to show that the poly resistors make noise
 setplot noise2
-let rms_v = onoise_total
-let rms_c = onoise_total / abs($slope_text)
-print rms_v rms_c
+let rf_unit = onoise_total_r.xch.xgain.xstage.xrf1.rbody
+let rg_unit = onoise_total_r.xch.xgain.xstage.xrg1.rbody
+let total = onoise_total
+wrdata noise_totals.dat rf_unit rg_unit total
+
+* vamp 5 C either side of each noise temperature
+dc temp 22 32 10
+wrdata noise_slope_27.dat v(xch.vamp)
+dc temp 80 90 10
+wrdata noise_slope_85.dat v(xch.vamp)
+dc temp 140 150 10
+wrdata noise_slope_145.dat v(xch.vamp)
 .endc
 
 .end

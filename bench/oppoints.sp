@@ -1,7 +1,6 @@
 Slivet oppoints: equilibrium points of the core loop, forced at the cell's gate node and swept
 
 .include fixture.spice
-.include nodeset.spice
 
 vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
@@ -19,9 +18,13 @@ vtrip3 trip3_drive 0 dc 0
 * the loop closes through this node, so the force source carries the loop's imbalance
 vforce xch.xcore.g 0 dc 0
 
+* the test buffer's mux node floats while test is off, and a plain op can then land on a false
+* solution of the whole circuit; 1 gohm gives it a dc path
+rfloat xch.xtestbuf.in 0 1g
+
 .control
 save i(vforce)
-dc vforce 0 $&vdd_corner 10m
+dc vforce 0 $&vdd_corner 20m
 let supplied = -i(vforce)
 wrdata oppoints.dat supplied
 .endc

@@ -17,15 +17,17 @@ vtrip2 trip2_drive 0 dc 0
 vtrip3 trip3_drive 0 dc 0
 
 .control
-save @m.xch.xcore.xm1c.msky130_fd_pr__nfet_01v8[id] @m.xch.xcore.xm2e.msky130_fd_pr__nfet_01v8_lvt[id]
-save @m.xch.xcore.xmpu1.msky130_fd_pr__pfet_01v8[id]
+save @m.xch.xcore.xm1c.msky130_fd_pr__nfet_01v8[id]
+save @m.xch.xcore.xm2_0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_5.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_6.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_7.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_8.msky130_fd_pr__nfet_01v8_lvt[id] @m.xch.xcore.xm2_9.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xch.xcore.xmpua.msky130_fd_pr__pfet_01v8[id]
 save @m.xch.xcore.xminj1.msky130_fd_pr__nfet_01v8[id] @m.xch.xcore.xminj2.msky130_fd_pr__nfet_01v8[id]
 let settle = 300u
 let tend = ramp + settle
 let tmax = tend / 500
 tran $&tmax $&tend
-let cell = @m.xch.xcore.xm1c.msky130_fd_pr__nfet_01v8[id] + @m.xch.xcore.xm2e.msky130_fd_pr__nfet_01v8_lvt[id]
-let helper = abs(@m.xch.xcore.xmpu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xch.xcore.xminj1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xch.xcore.xminj2.msky130_fd_pr__nfet_01v8[id])
+let branch = @m.xch.xcore.xm2_0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_4.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_5.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_6.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_7.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_8.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xch.xcore.xm2_9.msky130_fd_pr__nfet_01v8_lvt[id]
+let cell = @m.xch.xcore.xm1c.msky130_fd_pr__nfet_01v8[id] + branch
+let helper = abs(@m.xch.xcore.xmpua.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xch.xcore.xminj1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xch.xcore.xminj2.msky130_fd_pr__nfet_01v8[id])
 let from = tend - 50u
 meas tran cell_a avg cell from=$&from to=$&tend
 meas tran helper_a avg helper from=$&from to=$&tend

@@ -178,3 +178,83 @@ Trip bench brackets
 With a bracket of 8 C above the trip, code 15 at ff_hot never tripped inside it
 and the release bisection started below the trip, where the release comparator
 can land either way. Both brackets now reach 15 C above the programmed trip.
+
+Reverse-Widlar core
+===================
+
+The entries below belong to the corrected core (reverse-Widlar dual-threshold cell with a
+divider and follower for its curvature). Figures are from the schematic, tt unless a
+corner is named, from scratch sweeps of the core with diode loads on its bias outputs
+(dc temp -40 to 150 C in 10 C steps) or from ``signoff run signoff/slivet_core.toml`` on the
+extracted core, as stated.
+
+Corner shift set by the resistor, not the thresholds
+----------------------------------------------------
+
+With an lvt follower the process corners moved vtemp by about 8 C, because the lvt
+threshold does not cancel the nfet_01v8 threshold that the divider passes on. With an
+nfet_01v8 follower the process part falls to -0.74 and +0.74 C (ss and ff with typical
+resistors), but the resistor corner stays: res_high_po at 325 ohm per square plus or
+minus 14% moves every current in the core together, and vtemp = a VGS1 - VGS3 then moves
+by (a / (gm/ID)1 - 1 / (gm/ID)3) times the change of ln I. The chosen point moves -4.8 C
+with high and +7.0 C with low resistors, -5.4 and +7.1 C at ss_cold and ff_hot. Three
+ways to null it were tried: a narrow follower in strong inversion (W 2 to 8 um, L 4 to
+16 um), which made the shift worse (-9 to -15 C, +12 to +18 C) and the nonlinearity 5 to
+15 C; a lower density in m1, which lowers the shift but raises the nonlinearity above
+2 C; and random and local searches of about 1,100 sizings (tap ratio, mirror ratio, m1 and m3 density, R,
+follower current), whose Pareto front ends near -5/+7 C at 1 C of nonlinearity. The shift
+is therefore left to the trim, whose range is -8 to +7.5 C; at ff_hot it leaves about
+0.4 C of range for mismatch, which the trip bench's mismatch runs measure.
+
+Cascodes in triode
+------------------
+
+A first sizing left m2 with 50 to 70 mV across it (weak inversion, triode below about
+4 kT/q), because the gate bias of its cascode came from too small a resistor (Rx). With
+Rx at 93 kohm vcn sits 0.2 V above g and m2 keeps 0.14 V or more at every corner. The
+follower's drain cascode first took its gate from g itself, which left m3 in triode; its
+gate now comes from vcn as well. The PMOS mirror units (two W 6 L 20 in series, strong
+inversion) first had 0.2 to 0.3 V across them against a vdsat of 0.25 to 0.4 V, and the
+diode-side cascode was in triode at ff and 150 C; the cascode bias diode was made W 0.6
+L 20, which leaves the units 0.06 V over vdsat and the diode-side cascode 0.03 V in
+saturation at ff_hot. Neither margin is large: the lvt threshold is 0.12 to 0.16 V at ff
+and 150 C, less than the units' overdrive, so a low-voltage cascode mirror of this flavour
+has almost no room there.
+
+Hot end set by junction leakage
+-------------------------------
+
+At ff and 150 C the source junctions of the eight m3 units leak 24 nA out of the
+follower's node against a sink of 181 nA, and those of m2 6 nA of 388 nA. The plan's
+budget of 0.1% of each branch current is missed by two orders. The leakage raises VGS3 at
+the hot end and bends vtemp down, and the nonlinearity of 0.84 to 1.12 C counts on it:
+with the same devices and no source junctions the core bends by 2.0 to 2.7 C. A sizing
+that is linear without leakage exists (m1 W 4 L 8, two in series, m3 two W 50 L 4,
+0.75 C at tt) but moves 3 C at ss and ff and -8.8/+12.9 C with the corners. The chosen
+core keeps its leakage as the schematic draws it: the layout gives every m2 and m3 unit
+its own diffusion with the schematic's junction areas, and the extracted core matches
+the schematic (0.85, 1.12 and 1.08 C). The dependence is strong: with the m2 and m3 source
+junctions scaled by 0.5 the nonlinearity is 1.84 to 2.05 C, by 2 it is 2.63 to 4.97 C, and
+vtemp at 150 C moves by +3.2 and -5.5 mV (about +3 and -5 C at the top trip). A fourth
+search, with the follower's current up to four times the reference and m3 down to
+L 0.5 um, judged with and without the junctions at every corner, was stopped after 372
+sizings without one under 1.5 C both ways at all three corners
+(best 1.2 C at tt both ways, 1.9 to 2.3 C at ss and ff, corner shift -9/+11 C). A curvature
+correction that does not lean on junction leakage is still open, and the hot end's trip
+accuracy rests on the kit's junction model.
+
+Layout: shared m2 sources
+-------------------------
+
+The first layout drew m2 as two five-finger devices sharing their diffusions. Their
+source junctions were then 60% of the schematic's, and the extracted core bent by 1.73 C
+at tt and 2.33 C at ss_cold (``signoff run signoff/slivet_core.toml``). Each m2 unit now
+has its own diffusion, and the extracted figures equal the schematic's.
+
+Layout: mirror units on the wrong branch
+----------------------------------------
+
+The first common-centroid table placed two of the test buffer's bias units on the main
+branch (ten branch units and two test units). LVS found it (sp1 with 11 devices against
+9). The table now holds 8, 4, 4 and 4 units, each group point-symmetric about the array's
+centre. The same slip is kept as the planted layout fault.

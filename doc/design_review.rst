@@ -128,3 +128,95 @@ Cases from the second review
        and gain_stability takes the smaller of the two phase margins; the
        project's row follower_stability holds the follower alone.
      - gainloop bench, loop_follower_pm_deg and phase_margin_deg.
+
+Findings on the first cut and the changed core
+----------------------------------------------
+
+The first cut was read as at a design review and its core explored by simulation. These
+findings changed the core and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 10 32 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The equal-gate core bends by 20.4 to 25.0 C: the nfet_01v8 threshold
+       bows 4 to 6 mV over the range and the cell multiplies the bow by 1 + x.
+     - blocks the design
+     - Reverse-Widlar cell (nfet_01v8 diode at high density, lvt on a
+       res_high_po source resistor) with a res_high_po divider from its gate
+       and an nfet_01v8 follower. The follower is nfet_01v8, not lvt, so that
+       its threshold cancels the diode's at the process corners. The hot end
+       leans on junction leakage; see Design failures, Reverse-Widlar core.
+     - core bench (core_nonlinearity, core_supply_shift) at every corner on
+       the extracted core; slivet_core configuration, core row.
+   * - R2
+     - Mirror errors set the first cut's trip error (-7.5 to +7.6 C over 20
+       samples); at ff, 150 C the diode-side cascode was in triode.
+     - fails a row
+     - Mirror units in strong inversion (gm/ID 7, 240 um2 each), every device's
+       region read at tt 27 C, ss -40 C 1.62 V and ff 150 C 1.98 V; a mirror
+       error now lands in offset, which the trim removes.
+     - trip bench, trip_error with 20 samples at every corner; range crossings.
+   * - R3
+     - Noise and trim step converted at 27 C, where the comparator never
+       decides: 0.297 C of noise at 145 C, one trim step 0.87 to 0.99 C.
+     - fails a row
+     - Noise rows at 27, 85 and 145 C, each converted with the local vamp
+       slope; trim_step converted with the vamp slope at 85 and 145 C; the gain
+       stage band-limited to about 10 kHz by a capacitor across Rf.
+     - noise and gain benches.
+   * - R4
+     - The release was read from a second comparator held by node sets; at
+       ss_cold it lost its state and 8 of 60 mismatch runs gave no value.
+     - row cannot measure
+     - Rise and release are read from the channel's own comparator, from
+       states reached by power-up sequences at each temperature.
+     - trip bench, trip_error and hysteresis at every corner.
+   * - R5
+     - The planted fault (flavours swapped) killed the whole core and failed
+       gain_output_low for the wrong reason, on a 9-minute bench.
+     - fault proves nothing
+     - A slip in the start-up circuit caught by a start-up row on a short
+       bench, and a layout slip (a mirror unit on the wrong branch) caught by
+       LVS.
+     - faults check of both configurations.
+   * - R6
+     - CI took 37 minutes against the 30-minute aim.
+     - fails the aim
+     - No bench run over 3 minutes; longer records are make targets.
+     - wall time of .ci/run.
+   * - R7
+     - A 260 kohm source resistor would put 21 uA in the cell and collapse
+       the mirror at 1.62 V.
+     - fails a row as first written
+     - R is 1.31 Mohm (16 x 0.35 by 80 um); the cell carries 2.2 uA and the
+       core 6.1 uA at 27 C.
+     - startup bench, startup_core_current at every corner.
+   * - R8
+     - With G 5 and vofs 60 mV tap 15 sat 9 mV under VREF; a PMOS comparator
+       pair tops out near 1.05 V at ss.
+     - fails a row
+     - G is 3.6 for the new core's slope of 1.10 mV/C (vamp slope near
+       4.0 mV/C), vofs 63 mV, tap 15 at 1.004 V; the comparator has an NMOS
+       input pair.
+     - trip bench and channel bench at ss_cold, all 16 codes.
+   * - R9
+     - Amplifier offsets could push the untrimmed offset past the trim range.
+     - risk
+     - Both amplifiers sized for 0.5 mV sigma of input offset; the core's own
+       offset is 0.9 mV sigma at vtemp (0.81 C, 20 samples at tt).
+     - trim code spread over the mismatch runs of the trip bench.
+   * - R10
+     - OT lost at test exit inside the hysteresis window: an exit clear
+       untrips the comparator and OT falls 5 C early.
+     - risk
+     - The comparator has a set input beside clr; the sequencer will load the
+       held OT through it at exit.
+     - not built: the sequencer, its logic bench exit case and
+       sequencer_code (pending).

@@ -8,7 +8,8 @@ xgain vdd vss vref vtemp vamp ib_gain trim0 trim1 trim2 trim3 trim4 slivet_gain
 
 * trip string and comparator
 xtripdac vdd vss vref vtrip trip0 trip1 trip2 trip3 slivet_tripdac
-xcomp vdd vss vtrip vamp ib_comp clr ot slivet_comp
+* set is held low until the sequencer drives it
+xcomp vdd vss vamp vtrip ib_comp clr vss ot slivet_comp
 
 * clear while the core settles
 xready ready vss vss vdd vdd clr sky130_fd_sc_hd__inv_1

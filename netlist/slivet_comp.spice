@@ -1,50 +1,45 @@
-.subckt slivet_comp vdd vss inp inn ib clr out
+.subckt slivet_comp vdd vss inp inn ib clr set out
 
-* bias mirror from ib
-XMbias ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 19.9, vgs 0.48 at 2.5e-7 A/um (l 2, 27 C)
-XMsink pbias ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of bias, 1 uA into pbias
-XMpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 11.5, vsg 0.60 at 2.5e-7 A/um (l 2, 27 C)
-XMtail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA tail, gm/gds 140 at 2.5e-7 A/um (l 2, 27 C)
-XMsource second pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA second stage, same density as pbias
+* bias
+XMbias ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.8, vgs 0.42 at 0.05 uA/um (l 4, 27 C); vdsat 0.07 V at 150 C
+XMtail0 tail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of bias; 0.08 to 0.09 V, just above its 0.07 V vdsat, at 0.25 V common mode, ff 150 C
+XMtail1 tail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of bias, 2 uA tail in all
 
 * input pair
-* wells go to vdd, not to the tail: with wells on the tail the pair's vsg falls below 0.1 V at ff and 145 C and its drains
-* leave saturation below 0.37 V common mode; the body effect lifts the tail enough to reach 0.2 V
-XMp0 left inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ weak inversion, gm/id 17.6 at 2.8e-8 A/um (l 1, 27 C), 16.2 at 9.2e-9 (150 C)
-XMp1 left inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMp2 left inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMp3 left inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMn0 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMn1 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMn2 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMn3 right inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
+XMinp first inp tail vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ weak inversion, gm/id 28 at 0.004 uA/um (l 1, 27 C); vgs 0.16 V at ff 150 C, 0.25 V common mode; 250 um2 holds its vt sigma near 0.4 mV
+XMinn mirror inn tail vss sky130_fd_pr__nfet_01v8_lvt w=250 l=1 ad=72.5 as=72.5 pd=500.58 ps=500.58 $ weak inversion, gm/id 28 at 0.004 uA/um (l 1, 27 C)
 
-* release units, switched onto the inn side while tripped
-* four units against seven offset the release by n ut ln(7/4), about 32 mV at 110 C, ten degrees of vamp near
-* the middle of the trip range
-XMx0 extra inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMx1 extra inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMx2 extra inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ pair unit
-XMhold extra trip right vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, vt 0.73 at l 0.15, 27 C; vgs above 0.95 V when on
+* release offset
+* the pair stays in weak inversion, so the hold sink's share k of the tail puts the release
+* n ut ln((1 + k) / (1 - k)) below the trip whatever ib is; it grows like ut, from 37 mV at 85 C
+* to 42 mV at 145 C. state, not the amplifier, switches it, so that a state forced by set or clr
+* holds while the input lies inside the window.
+XMhold first state hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static switch; l 0.5 keeps its leakage under 0.1 nA at ff 150 C
+XMholdsink hold ib vss vss sky130_fd_pr__nfet_01v8_lvt w=16.4 l=4 ad=4.756 as=4.756 pd=33.38 ps=33.38 $ 0.87 uA at vds 0.9 V, k 0.43: 40 mV at 115 C
 
-* mirror load and second stage
-XMloadr right right vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 22.1, vgs 0.45 at 1.25e-7 A/um (l 2, 27 C)
-XMloadl left right vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of loadr
-* two units carry the whole tail current, so left trips where right sits
-XMgain0 second left vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25e-7 A/um like loadr at the trip point
-XMgain1 second left vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25e-7 A/um like loadr at the trip point
+* mirror load
+XMloadin mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id 8.7, vsg 0.67 at 0.25 uA/um (l 4, 27 C); vsg 0.84 at ss -40 C leaves the pair 0.19 V at 1.1 V
+XMloadout first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of loadin; its 3 mV vt sigma, scaled by gm 8.7 against 28, gives most of the 0.8 mV offset sigma
 
-* logic: trip = second and not clr
-XMinvp secondb second vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vt 1.03 at l 1, 27 C; long to limit crowbar while second is slow
-XMinvn secondb second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ vt 0.59 at l 1, 27 C; long like invp
-XMnorp0 stack clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, vt 0.73 at l 0.15, 27 C
-XMnorp1 trip secondb stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, vt 0.73 at l 0.15, 27 C
-XMnorn0 trip clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, vt 0.73 at l 0.15, 27 C
-XMnorn1 trip secondb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, vt 0.73 at l 0.15, 27 C
+* second stage
+XMsecond0 second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of loadin: at the trip first sits at mirror and two copies match the two sinks
+XMsecond1 second first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of loadin
+XMsink0 second ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of bias, 1 uA
+XMsink1 second ib vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of bias, 1 uA
 
-* output driver, 120 fF
-XMbufp tripb trip vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, vt 0.73 at l 0.15, 27 C
-XMbufn tripb trip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, vt 0.73 at l 0.15, 27 C
-XMoutp out tripb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pfet twice the nfet; 10-90 % edges about 1.5 ns into 120 fF
-XMoutn out tripb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pfet twice the nfet; 10-90 % edges about 1.5 ns into 120 fF
+* state, (second or set) and not clr
+XMneitherp0 setstack set vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the nfet
+XMneitherp1 neither second setstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the nfet
+XMneithern0 neither set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMneithern1 neither second vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMstatep0 clrstack clr vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the nfet
+XMstatep1 state neither clrstack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the nfet
+XMstaten0 state clr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMstaten1 state neither vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* output
+XMinvp stateb state vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XMinvn stateb state vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMoutp out stateb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 0.3: at l 0.15 the driver leaked 0.8 uA at ff 150 C
+XMoutn out stateb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.3 like outp; 10-90 % edges 1 to 2.5 ns into 120 fF
 .ends slivet_comp

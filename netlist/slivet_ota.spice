@@ -1,49 +1,52 @@
-.subckt slivet_ota vdd vss inp inn out ib en
+.subckt slivet_ota vdd vss inp inn out ib
 
-* enable
-XMeninvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static only, vt 0.99 at l 0.5, 27 C
-XMeninvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static only, vt 0.62 at l 0.5, 27 C
-XMbiassw ib en nbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 21.7, vgs 0.50 at 0.5 uA/um: drops a few mV with en high
-XMbiasoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static only, vt 0.62 at l 0.5, 27 C
-XMstageoff x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static only, vt 0.99 at l 0.5 keeps leakage low at 150 C
+* bias diode, ib pulled out of it
+XMb ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1, vsg 0.52 at 50 nA/um, L 4, 27 C
 
-* bias diode, two units
-XMb1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6, gm/gds 286 at 0.25 uA/um, vgs 0.62
-XMb2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6, gm/gds 286 at 0.25 uA/um, vgs 0.62
+* tail, 4 ib
+XMt1 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 16.9 at 50 nA/um, -40 C: vdsat near 0.07 V against 0.41 V of vsd at ss_cold
+XMt2 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1, gm/gds 250 at 50 nA/um, 27 C
+XMt3 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1 at 50 nA/um
+XMt4 tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1 at 50 nA/um
 
-* tail, ib
-XMt1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um, so vdsat near 0.1 V; the tail keeps 0.24 V at vcm 0.62, ff 150 C
-XMt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6, gm/gds 286 at 0.25 uA/um
-
-* input pair, ib/2 each
-XM1 x inp tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id 22.2, gm/gds 191 at 0.06 uA/um; 32 um2 cuts the 3.3 mV offset sigma that w 4 l 2 gave
-XM2 m inn tail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id 22.2, gm/gds 191, vgs 0.43 at 0.06 uA/um
+* input pair, 2 ib a side
+* regular vt with the well on the tail: an lvt pair runs out of drain room with its gates at 0.05 V at 150 C
+XM1a m inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4 at 6.25 nA/um, L 4, 27 C; 1280 um2 a side: at 640 um2 the pair alone gave 0.31 mV of offset sigma
+XM1b m inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4, gm/gds 1313 at 6.25 nA/um
+XM1c m inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 14.8, vsg 0.71 at 6.25 nA/um, 150 C
+XM1d m inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 22.0, vsg 1.09 at 6.25 nA/um, -40 C
+XM2a x inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4 at 6.25 nA/um
+XM2b x inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4 at 6.25 nA/um
+XM2c x inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4 at 6.25 nA/um
+XM2d x inp tail tail sky130_fd_pr__pfet_01v8 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ gm/id 17.4 at 6.25 nA/um
 
 * mirror load
-XM3 m m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8, gm/gds 186, vsg 0.76 at 0.5 uA/um; strong enough that m4 keeps vsd near 0.3 V at ff 150 C
-XM4 x m vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8, gm/gds 186 at 0.5 uA/um (120 at 150 C)
+XM3a m m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3, vgs 0.52 at 25 nA/um, L 8, 27 C; 640 um2 a side keeps its share of the offset near 0.2 mV
+XM3b m m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3, gm/gds 276 at 25 nA/um
+XM3c m m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 16.5, vgs 0.43 at 25 nA/um, 150 C
+XM3d m m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 26.3, vgs 0.58 at 25 nA/um, -40 C
+XM4a x m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM4b x m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM4c x m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM4d x m vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
 
 * second stage, 4 ib
-* m6 is built from copies of m4 and not one wide device, because the narrow-width shift of vt alone gave 1.4 mV of offset at 150 C
-XM6a out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ eight copies of m4 at the same 0.5 uA/um: gm/id 6.8, gm 27 us
-XM6b out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6c out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6d out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6e out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6f out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6g out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM6h out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gm/id 6.8 at 0.5 uA/um
-XM7a out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6, gm/gds 286 at 0.25 uA/um; sinks 1.3 uA at 150 C
-XM7b out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7c out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7d out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7e out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7f out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7g out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
-XM7h out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/id 17.6 at 0.25 uA/um
+* m6 runs at the mirror's current density, so in saturation x rests at the voltage of m and the pair stays balanced
+XM6a out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um, L 8, 27 C: gm 96 us
+XM6b out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3, gm/gds 276 at 25 nA/um
+XM6c out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM6d out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM6e out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM6f out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM6g out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM6h out x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 22.3 at 25 nA/um
+XM5a out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1 at 50 nA/um, L 4, 27 C
+XM5b out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 11.8 at 50 nA/um, 150 C: vdsat near 0.14 V
+XM5c out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1 at 50 nA/um
+XM5d out ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/id 14.1 at 50 nA/um
 
 * miller compensation
-XRz x cz vss sky130_fd_pr__res_high_po w=0.35 l=39.17 $ 40 kohm, near 1/gm6 at 27 C (37 kohm from gm/id 6.8 at 4 uA) so the zero sits far out
-XCc cz out sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pf: gbw near gm1/cc = 11 us / 0.6 pf, 2.9 MHz
+XRz x cz vss sky130_fd_pr__res_high_po w=0.35 l=39.17 $ 40 kohm, above 1/gm6 (near 10 kohm at all three corners): the zero sits in the left half plane near 0.6 MHz
+XCc cz out sky130_fd_pr__cap_mim_m3_1 w=65 l=65 $ 8.5 pf: the large gates that hold the offset down slow the mirror and x, and 5 pf left the follower 43 deg of phase margin
 
 .ends slivet_ota

@@ -1,103 +1,86 @@
 * trip string and tap tree, typed out by scripts/tripdac.py
 .subckt slivet_tripdac vdd vss vref vtrip code0 code1 code2 code3
 
-* top end, 47 x 2.608 kohm
-XRtop0 vref top1 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop1 top1 top2 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop2 top2 top3 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop3 top3 top4 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop4 top4 top5 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop5 top5 top6 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop6 top6 top7 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop7 top7 top8 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop8 top8 top9 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop9 top9 top10 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop10 top10 top11 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop11 top11 top12 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop12 top12 top13 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop13 top13 top14 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop14 top14 top15 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop15 top15 top16 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop16 top16 top17 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop17 top17 top18 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop18 top18 top19 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop19 top19 top20 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop20 top20 top21 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop21 top21 top22 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop22 top22 top23 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop23 top23 top24 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop24 top24 top25 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop25 top25 top26 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop26 top26 top27 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop27 top27 top28 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop28 top28 top29 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop29 top29 top30 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop30 top30 top31 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop31 top31 top32 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop32 top32 top33 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop33 top33 top34 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop34 top34 top35 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop35 top35 top36 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop36 top36 top37 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop37 top37 top38 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop38 top38 top39 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop39 top39 top40 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop40 top40 top41 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop41 top41 top42 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop42 top42 top43 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop43 top43 top44 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop44 top44 top45 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop45 top45 top46 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
-XRtop46 top46 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=10.1 $ unit segment, near one step
+* top end, 12 x 3.256 kohm, above tap15 at 1.0041 V, 145 C
+XRtop0 vref top1 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop1 top1 top2 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop2 top2 top3 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop3 top3 top4 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop4 top4 top5 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop5 top5 top6 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop6 top6 top7 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop7 top7 top8 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop8 top8 top9 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop9 top9 top10 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop10 top10 top11 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
+XRtop11 top11 tap15 vss sky130_fd_pr__res_high_po w=1.41 l=12.91 $ unit segment, near one step
 
 * steps, from each tap to the next one down
-XRstep0 tap0 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=11.58 $ tap0 0.5866 V at 85 C
-XRstep1 tap1 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=11.36 $ tap1 0.5719 V at 89 C
-XRstep2 tap2 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=11.14 $ tap2 0.5574 V at 93 C
-XRstep3 tap3 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=10.93 $ tap3 0.5431 V at 97 C
-XRstep4 tap4 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=10.73 $ tap4 0.5291 V at 101 C
-XRstep5 tap5 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=10.53 $ tap5 0.5154 V at 105 C
-XRstep6 tap6 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=10.34 $ tap6 0.5018 V at 109 C
-XRstep7 tap7 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=10.14 $ tap7 0.4885 V at 113 C
-XRstep8 tap8 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=9.94 $ tap8 0.4754 V at 117 C
-XRstep9 tap9 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=9.74 $ tap9 0.4626 V at 121 C
-XRstep10 tap10 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=9.54 $ tap10 0.4500 V at 125 C
-XRstep11 tap11 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=9.33 $ tap11 0.4376 V at 129 C
-XRstep12 tap12 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=9.11 $ tap12 0.4254 V at 133 C
-XRstep13 tap13 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=8.88 $ tap13 0.4135 V at 137 C
-XRstep14 tap14 tap15 vss sky130_fd_pr__res_high_po w=1.41 l=8.64 $ tap14 0.4019 V at 141 C
+XRstep15 tap15 tap14 vss sky130_fd_pr__res_high_po w=1.41 l=12.09 $ tap15 1.0041 V at 145 C
+XRstep14 tap14 tap13 vss sky130_fd_pr__res_high_po w=1.41 l=12.19 $ tap14 0.9888 V at 141 C
+XRstep13 tap13 tap12 vss sky130_fd_pr__res_high_po w=1.41 l=12.3 $ tap13 0.9734 V at 137 C
+XRstep12 tap12 tap11 vss sky130_fd_pr__res_high_po w=1.41 l=12.41 $ tap12 0.9578 V at 133 C
+XRstep11 tap11 tap10 vss sky130_fd_pr__res_high_po w=1.41 l=12.51 $ tap11 0.9421 V at 129 C
+XRstep10 tap10 tap9 vss sky130_fd_pr__res_high_po w=1.41 l=12.6 $ tap10 0.9263 V at 125 C
+XRstep9 tap9 tap8 vss sky130_fd_pr__res_high_po w=1.41 l=12.67 $ tap9 0.9103 V at 121 C
+XRstep8 tap8 tap7 vss sky130_fd_pr__res_high_po w=1.41 l=12.73 $ tap8 0.8943 V at 117 C
+XRstep7 tap7 tap6 vss sky130_fd_pr__res_high_po w=1.41 l=12.77 $ tap7 0.8783 V at 113 C
+XRstep6 tap6 tap5 vss sky130_fd_pr__res_high_po w=1.41 l=12.8 $ tap6 0.8622 V at 109 C
+XRstep5 tap5 tap4 vss sky130_fd_pr__res_high_po w=1.41 l=12.83 $ tap5 0.8460 V at 105 C
+XRstep4 tap4 tap3 vss sky130_fd_pr__res_high_po w=1.41 l=12.84 $ tap4 0.8298 V at 101 C
+XRstep3 tap3 tap2 vss sky130_fd_pr__res_high_po w=1.41 l=12.85 $ tap3 0.8136 V at 97 C
+XRstep2 tap2 tap1 vss sky130_fd_pr__res_high_po w=1.41 l=12.86 $ tap2 0.7974 V at 93 C
+XRstep1 tap1 tap0 vss sky130_fd_pr__res_high_po w=1.41 l=12.86 $ tap1 0.7812 V at 89 C
 
-* bottom end, 30 x 2.604 kohm, below tap15 at 0.3905 V, 145 C
-XRbottom0 tap15 bottom1 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom1 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom2 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom3 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom4 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom5 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom6 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom7 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom8 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom9 bottom9 bottom10 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom10 bottom10 bottom11 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom11 bottom11 bottom12 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom12 bottom12 bottom13 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom13 bottom13 bottom14 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom14 bottom14 bottom15 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom15 bottom15 bottom16 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom16 bottom16 bottom17 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom17 bottom17 bottom18 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom18 bottom18 bottom19 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom19 bottom19 bottom20 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom20 bottom20 bottom21 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom21 bottom21 bottom22 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom22 bottom22 bottom23 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom23 bottom23 bottom24 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom24 bottom24 bottom25 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom25 bottom25 bottom26 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom26 bottom26 bottom27 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom27 bottom27 bottom28 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom28 bottom28 bottom29 vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
-XRbottom29 bottom29 vss vss sky130_fd_pr__res_high_po w=1.41 l=10.08 $ unit segment, near one step
+* bottom end, 48 x 3.187 kohm, below tap0 at 0.7650 V, 85 C
+XRbottom0 tap0 bottom1 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom1 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom2 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom3 bottom3 bottom4 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom4 bottom4 bottom5 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom5 bottom5 bottom6 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom6 bottom6 bottom7 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom7 bottom7 bottom8 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom8 bottom8 bottom9 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom9 bottom9 bottom10 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom10 bottom10 bottom11 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom11 bottom11 bottom12 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom12 bottom12 bottom13 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom13 bottom13 bottom14 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom14 bottom14 bottom15 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom15 bottom15 bottom16 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom16 bottom16 bottom17 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom17 bottom17 bottom18 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom18 bottom18 bottom19 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom19 bottom19 bottom20 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom20 bottom20 bottom21 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom21 bottom21 bottom22 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom22 bottom22 bottom23 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom23 bottom23 bottom24 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom24 bottom24 bottom25 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom25 bottom25 bottom26 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom26 bottom26 bottom27 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom27 bottom27 bottom28 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom28 bottom28 bottom29 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom29 bottom29 bottom30 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom30 bottom30 bottom31 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom31 bottom31 bottom32 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom32 bottom32 bottom33 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom33 bottom33 bottom34 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom34 bottom34 bottom35 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom35 bottom35 bottom36 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom36 bottom36 bottom37 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom37 bottom37 bottom38 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom38 bottom38 bottom39 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom39 bottom39 bottom40 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom40 bottom40 bottom41 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom41 bottom41 bottom42 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom42 bottom42 bottom43 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom43 bottom43 bottom44 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom44 bottom44 bottom45 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom45 bottom45 bottom46 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom46 bottom46 bottom47 vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
+XRbottom47 bottom47 vss vss sky130_fd_pr__res_high_po w=1.41 l=12.61 $ unit segment, near one step
 
 * code complements
 XMinv0p codeb0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static only, vt 0.99 at l 0.5, 27 C keeps leakage low at 150 C

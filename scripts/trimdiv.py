@@ -12,18 +12,18 @@ from pathlib import Path
 from kit import fet, resistor_length
 
 VREF = 1.2
-CURRENT = 1.0e-6
-GAIN = 5.0
-VTEMP27 = 0.8508
-VAMP27 = 0.833
-SLOPE27 = 4.95e-3
+CURRENT = 2.0e-6
+GAIN = 3.6
+VTEMP27 = 0.193
+VAMP27 = 0.530
+SLOPE27 = 3.97e-3
 NOMINAL = (GAIN * VTEMP27 - VAMP27) / (GAIN - 1)
 STEP = 0.5 * SLOPE27 / (GAIN - 1)
 TAPS = 32
 NOMINAL_CODE = 16
 SEGMENT = 50e3
 END_WIDTH = 0.35
-STEP_WIDTH = 1.41
+STEP_WIDTH = 5.73
 
 
 LEVELS = TAPS.bit_length() - 1
@@ -47,7 +47,8 @@ def string():
     top_tap = NOMINAL + NOMINAL_CODE * STEP
     bottom_tap = NOMINAL - (TAPS - 1 - NOMINAL_CODE) * STEP
     length = resistor_length(STEP / CURRENT, STEP_WIDTH)
-    steps = [f"\n* steps, {STEP / CURRENT / 1e3:.3f} kohm"]
+    steps = [f"\n* steps, {STEP / CURRENT / 1e3:.3f} kohm",
+             "* wide and short so that the head, which has no temperature coefficient, is a fifth of each step"]
     steps += [resistor(f"step{k}", f"tap{k}", f"tap{k + 1}", STEP_WIDTH, length) for k in range(TAPS - 1)]
     top = end("top", "vref", "tap0", (VREF - top_tap) / CURRENT)
     bottom = end("bottom", f"tap{TAPS - 1}", "vss", bottom_tap / CURRENT)
@@ -67,12 +68,12 @@ def tree():
         outputs = ["tap"] if last else [f"sel{bit}_{k}" for k in range(len(inputs) // 2)]
         lines.append(f"\n* tree level {bit}")
         if bit == 0:
-            lines.append("* pmos only, with the well on vofs: an nmos switch leaked 6 nA out of the taps at 150 C through its drain junctions")
+            lines.append("* nmos in an isolated p-well on vofs, in deep n-well: with the well on vss their drain junctions pulled the taps down 0.15 mV at 150 C")
         for k, node in enumerate(outputs):
             for high, source in enumerate(inputs[2 * k: 2 * k + 2]):
-                gate = f"trimb{bit}" if high else f"trim{bit}"
-                lines.append(fet(f"p{bit}_{2 * k + high}", node, gate, source, "well", "pfet_01v8_lvt", 0.84, 0.35,
-                                 "gate load only; vt 0.49 at l 0.35, -40 C leaves 0.3 V of drive from a 0.8 V tap"))
+                gate = f"trim{bit}" if high else f"trimb{bit}"
+                lines.append(fet(f"n{bit}_{2 * k + high}", node, gate, source, "well", "nfet_01v8", 0.42, 0.5,
+                                 "gate load only; vt 0.69 at l 0.5, -40 C leaves 0.8 V of drive at 1.62 V"))
         inputs = outputs
     return lines
 

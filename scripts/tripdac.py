@@ -53,16 +53,17 @@ def end(label, start, finish, total, unit):
 
 def string(taps):
     temps = [FIRST_TRIP + TRIP_STEP * k for k in range(TAPS)]
-    unit = (taps[0] - taps[-1]) / (TAPS - 1) / CURRENT
+    unit = (taps[-1] - taps[0]) / (TAPS - 1) / CURRENT
     # the string's own current drops 0.5 mV across the reference's 100 ohm, so the top end is shortened by it
-    top = end("top", "vref", "tap0", (VREF - taps[0]) / CURRENT - SOURCE, unit)
+    top = end("top", "vref", f"tap{TAPS - 1}", (VREF - taps[-1]) / CURRENT - SOURCE, unit)
+    top[0] += f", above tap{TAPS - 1} at {taps[-1]:.4f} V, {temps[-1]:g} C"
     steps = ["\n* steps, from each tap to the next one down"]
-    for k in range(TAPS - 1):
-        length = resistor_length((taps[k] - taps[k + 1]) / CURRENT, WIDTH)
-        steps.append(resistor(f"step{k}", f"tap{k}", f"tap{k + 1}", length,
+    for k in reversed(range(1, TAPS)):
+        length = resistor_length((taps[k] - taps[k - 1]) / CURRENT, WIDTH)
+        steps.append(resistor(f"step{k}", f"tap{k}", f"tap{k - 1}", length,
                               f"tap{k} {taps[k]:.4f} V at {temps[k]:g} C"))
-    bottom = end("bottom", f"tap{TAPS - 1}", "vss", taps[-1] / CURRENT, unit)
-    bottom[0] += f", below tap{TAPS - 1} at {taps[-1]:.4f} V, {temps[-1]:g} C"
+    bottom = end("bottom", "tap0", "vss", taps[0] / CURRENT, unit)
+    bottom[0] += f", below tap0 at {taps[0]:.4f} V, {temps[0]:g} C"
     return top + steps + bottom
 
 
@@ -92,8 +93,8 @@ def tree():
 
 def subcircuit(curve):
     taps = [vamp_at(curve, FIRST_TRIP + TRIP_STEP * k) for k in range(TAPS)]
-    if any(a <= b for a, b in zip(taps, taps[1:])) or not 0 < taps[-1] < taps[0] < VREF:
-        raise ValueError("the taps must fall with temperature and lie between vss and vref")
+    if any(a >= b for a, b in zip(taps, taps[1:])) or not 0 < taps[0] < taps[-1] < VREF:
+        raise ValueError("the taps must rise with temperature and lie between vss and vref")
     ports = " ".join(["vdd", "vss", "vref", "vtrip"] + [f"code{bit}" for bit in range(LEVELS)])
     body = [START, f".subckt slivet_tripdac {ports}"] + string(taps) + tree() + ["", ".ends slivet_tripdac"]
     return "\n".join(body) + "\n"

@@ -12,8 +12,7 @@ import numpy as np
 
 from kit import ROOT, channel_deck, run
 
-SOURCES = """.include {root}/bench/nodeset_hot.spice
-vsupply vdd 0 dc 1.8
+SOURCES = """vsupply vdd 0 dc 1.8
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
 vtrim0 trim0_drive 0 dc 0

@@ -86,13 +86,19 @@ def nonlinearity(temp, volts):
 
 
 def supply_shift(temp, low, high):
-    """Largest output difference between two supplies, in C of the mean end-point slope."""
-    temp, low = _checked(temp, low)
-    _, high = _checked(temp, high)
-    slope = (endpoint_slope(temp, low) + endpoint_slope(temp, high)) / 2
-    if slope == 0:
-        raise MeasurementError("the output does not move with temperature")
-    return float(np.max(np.abs(high - low)) / abs(slope))
+    """Largest output difference between two supplies, in C of the local slope at each temperature.
+
+    The local slope is taken from the mean of the two curves by central differences, one-sided at
+    the ends. It must keep one sign over the sweep.
+    """
+    temp, low = _checked(temp, low, 3)
+    _, high = _checked(temp, high, 3)
+    if np.any(np.diff(temp) <= 0):
+        raise MeasurementError("temperatures must rise through the sweep")
+    slope = np.gradient((low + high) / 2, temp)
+    if not (np.all(slope > 0) or np.all(slope < 0)):
+        raise MeasurementError("the output does not move one way with temperature")
+    return float(np.max(np.abs(high - low) / np.abs(slope)))
 
 
 def crossing(x, y, level, rising):
@@ -187,7 +193,8 @@ def count_crossings(x, current):
     """Number of equilibrium points of a loop opened at one node and swept.
 
     current is what the forcing source supplies; each change of sign is one point,
-    and an exact zero between two equal signs counts as a touching point.
+    and an exact zero counts once, between two equal signs as a touching point and at
+    either end of the sweep as a point there (a zero-current state at the sweep's start).
     """
     x, current = _checked(x, current, 3)
     count, last, touched = 0, 0, False
@@ -195,7 +202,7 @@ def count_crossings(x, current):
         if value == 0:
             touched = True
             continue
-        if last and (value != last or touched):
+        if touched or (last and value != last):
             count += 1
         last, touched = value, False
     return count + touched
@@ -226,3 +233,63 @@ def phase_margin(freq, loop):
     unity = math.exp(math.log(freq[index - 1]) + weight * (math.log(freq[index]) - math.log(freq[index - 1])))
     angle = phase[index - 1] + weight * (phase[index] - phase[index - 1])
     return float(180 + math.degrees(angle)), float(unity)
+
+
+def double_injection(volt_x, volt_y, current):
+    """Loop gain from a voltage and a current injection at one break point.
+
+    volt_x and volt_y are the node voltages on the forward and the return side of a unit ac
+    source placed between them (x = y + 1), current is the current through that source from
+    x to y when the source is shorted and a unit ac current is driven into x. With
+    Tv = -vy/vx and Ti = i/(1 - i) the return ratio is (Tv Ti - 1)/(Tv + Ti + 2), which holds
+    with any loading on either side (Middlebrook, "Measurement of loop gain in feedback
+    systems"; Tian et al., "Striving for small-signal stability").
+    """
+    volt_x = np.asarray(volt_x, complex)
+    volt_y = np.asarray(volt_y, complex)
+    current = np.asarray(current, complex)
+    if not (volt_x.shape == volt_y.shape == current.shape) or volt_x.ndim != 1 or len(volt_x) == 0:
+        raise MeasurementError("need three equal series of injection results")
+    if not (np.all(np.isfinite(volt_x)) and np.all(np.isfinite(volt_y)) and np.all(np.isfinite(current))):
+        raise MeasurementError("an injection result is not finite")
+    if not np.allclose(volt_x - volt_y, 1.0, atol=1e-6):
+        raise MeasurementError("the voltage injection does not put 1 V across the break")
+    if np.any(volt_x == 0) or np.any(current == 1):
+        raise MeasurementError("the break point is shorted on one side")
+    voltage_ratio = -volt_y / volt_x
+    current_ratio = current / (1 - current)
+    denominator = voltage_ratio + current_ratio + 2
+    if np.any(denominator == 0):
+        raise MeasurementError("the injection results give no loop gain")
+    return (voltage_ratio * current_ratio - 1) / denominator
+
+
+def integrated_rms(freq, density):
+    """Root of the integral of a noise density squared (V/sqrt(Hz)) over the frequency axis."""
+    freq, density = _checked(freq, density)
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("the frequency axis does not rise")
+    if np.any(density < 0):
+        raise MeasurementError("a noise density is negative")
+    power = density ** 2
+    return float(math.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq))))
+
+
+def local_slope(temp, volts, at, span=None):
+    """Slope in V/C between the two sweep points that bracket the temperature at.
+
+    With span, the two points may lie no further apart than span degrees.
+    """
+    temp, volts = _checked(temp, volts)
+    order = np.argsort(temp)
+    temp, volts = temp[order], volts[order]
+    if np.any(np.diff(temp) == 0):
+        raise MeasurementError("the sweep repeats a temperature")
+    index = np.searchsorted(temp, at)
+    if index == 0 and temp[0] == at:
+        index = 1
+    if index == 0 or index == len(temp):
+        raise MeasurementError(f"no sweep points on both sides of {at} C")
+    if span is not None and temp[index] - temp[index - 1] > span:
+        raise MeasurementError(f"the sweep points around {at} C lie more than {span} C apart")
+    return float((volts[index] - volts[index - 1]) / (temp[index] - temp[index - 1]))

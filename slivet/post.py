@@ -14,6 +14,9 @@ from slivet import measure
 from slivet.measure import MeasurementError
 
 CODES = range(16)
+TRIM_POINTS = (85, 145)
+LOOP_CODES = (0, 31)
+NOISE_POINTS = (27, 85, 145)
 
 
 def trip_temperature(code):
@@ -30,12 +33,19 @@ def core(folder):
     high_temp, (high,) = measure.read_columns(folder / "core_high.dat", 1)
     if not (np.array_equal(temp, low_temp) and np.array_equal(temp, high_temp)):
         raise MeasurementError("the three supply sweeps cover different temperatures")
+    if temp[0] > -40 or temp[-1] < 150:
+        raise MeasurementError(f"the sweep covers {temp[0]:g} to {temp[-1]:g} C, not -40 to 150 C")
+    point, (vtemp27, current27) = measure.read_columns(folder / "core_27.dat", 2)
+    if len(point) != 1 or point[0] != 27:
+        raise MeasurementError("core_27.dat does not hold the one point at 27 C")
     nonlinearity, slope = measure.nonlinearity(temp, nominal)
     show("nonlinearity_c", nonlinearity)
     show("supply_shift_c", measure.supply_shift(temp, low, high))
     show("slope_mv_c", slope * 1e3)
-    for point in (-40, 27, 150):
-        show(f"vtemp_{'m' if point < 0 else ''}{abs(point)}_v", float(np.interp(point, temp, nominal)))
+    show("vtemp_m40_v", float(np.interp(-40, temp, nominal)))
+    show("vtemp_27_v", float(vtemp27[0]))
+    show("vtemp_150_v", float(np.interp(150, temp, nominal)))
+    show("supply_ua", float(current27[0]) * 1e6)
 
 
 def oppoints(folder):
@@ -43,24 +53,51 @@ def oppoints(folder):
     show("count", measure.count_crossings(sweep, current))
 
 
+def _rising(temp, vamp, name):
+    # each dc point is a fresh operating point, and one that lands in another state of the core
+    # shows as a dip
+    order = np.argsort(temp)
+    if np.any(np.diff(vamp[order]) <= 0):
+        raise MeasurementError(f"vamp of {name} does not rise at every point: a false operating point")
+
+
+def _level(path, point):
+    temp, (vamp,) = measure.read_columns(path, 1)
+    match = np.nonzero(np.isclose(temp, point, rtol=0, atol=1e-6))[0]
+    if len(match) != 1:
+        raise MeasurementError(f"{path}: no single point at {point} C")
+    return vamp[match[0]]
+
+
 def gain(folder):
+    """Range at the end codes over -40 to 150 C, and every trim step at the trip range's ends.
+
+    A step is the vamp shift between neighbouring codes at 85 or at 145 C over the local vamp
+    slope there, since that is where the comparator decides.
+    """
     lowest, highest = [], []
     for code in (0, 31):
         temp, (vamp,) = measure.read_columns(folder / f"gain_code{code}.dat", 1)
+        if temp.min() > -40 or temp.max() < 150:
+            raise MeasurementError(f"the range sweep of code {code} does not span -40 to 150 C")
+        _rising(temp, vamp, f"code {code}")
         lowest.append(vamp.min())
         highest.append(vamp.max())
     show("out_min_v", min(lowest))
     show("out_max_v", max(highest))
     temp, (slope_curve,) = measure.read_columns(folder / "gain_slope.dat", 1)
-    slope = measure.endpoint_slope(temp, slope_curve)
-    levels = []
-    for code in range(32):
-        _, (vamp,) = measure.read_columns(folder / f"gain_trim{code}.dat", 1)
-        levels.append(vamp[0])
-    steps = np.diff(levels) / abs(slope)
-    show("slope_mv_c", slope * 1e3)
-    show("trim_step_c", float(steps.min()))
-    show("trim_step_c", float(steps.max()))
+    _rising(temp, slope_curve, "the slope sweep")
+    steps = []
+    for point in TRIM_POINTS:
+        slope = measure.local_slope(temp, slope_curve, point)
+        levels = [_level(folder / f"gain_trim{code}.dat", point) for code in range(32)]
+        at_point = np.diff(levels) / abs(slope)
+        show(f"slope_{point}_mv_c", slope * 1e3)
+        show(f"trim_step_{point}_min_c", float(at_point.min()))
+        show(f"trim_step_{point}_max_c", float(at_point.max()))
+        steps.extend(at_point)
+    show("trim_step_c", float(min(steps)))
+    show("trim_step_c", float(max(steps)))
 
 
 def _loop(folder, name):
@@ -69,14 +106,61 @@ def _loop(folder, name):
     return measure.phase_margin(freq, real + 1j * imaginary)
 
 
+def _injected_loop(folder, name):
+    freq, (x_re, x_im, y_re, y_im) = measure.read_columns(folder / f"{name}_voltage.dat", 4)
+    current_freq, (i_re, i_im) = measure.read_columns(folder / f"{name}_current.dat", 2)
+    if not np.array_equal(freq, current_freq):
+        raise MeasurementError(f"{name}: the two injections cover different frequencies")
+    loop = measure.double_injection(x_re + 1j * x_im, y_re + 1j * y_im, i_re + 1j * i_im)
+    margin, unity = measure.phase_margin(freq, loop)
+    return margin, unity, float(20 * np.log10(abs(loop[0])))
+
+
 def gainloop(folder):
-    margins = []
+    """Phase margins of the amplifier and the follower loops at both end codes, by double injection."""
+    worst = []
     for name in ("loop_amplifier", "loop_follower"):
-        margin, unity = _loop(folder, name)
-        show(f"{name}_pm_deg", margin)
-        show(f"{name}_unity_hz", unity)
-        margins.append(margin)
-    show("phase_margin_deg", min(margins))
+        margins = []
+        for code in LOOP_CODES:
+            margin, unity, low_gain = _injected_loop(folder, f"{name}_code{code}")
+            show(f"{name}_code{code}_pm_deg", margin)
+            show(f"{name}_code{code}_unity_hz", unity)
+            show(f"{name}_code{code}_dc_gain_db", low_gain)
+            margins.append(margin)
+        show(f"{name}_pm_deg", min(margins))
+        worst.append(min(margins))
+    show("phase_margin_deg", min(worst))
+
+
+def noise(folder):
+    """Noise at the comparator input over the analysis band, in volts and in C of the local vamp slope.
+
+    The deck sweeps vamp 5 C either side of each noise temperature, and the pair around the
+    run's temperature gives the slope.
+    """
+    temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not np.isfinite(temp):
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    freq, (density,) = measure.read_columns(folder / "noise_spectrum.dat", 1)
+    if freq[0] > 1.0 or freq[-1] < 1e6:
+        raise MeasurementError("the noise spectrum does not span 1 Hz to 1 MHz")
+    _, (resistor_f, resistor_g, total) = measure.read_columns(folder / "noise_totals.dat", 3)
+    if not (resistor_f[0] > 0 and resistor_g[0] > 0):
+        raise MeasurementError("the poly resistors make no noise in .noise")
+    sweeps = [measure.read_columns(folder / f"noise_slope_{point}.dat", 1) for point in NOISE_POINTS]
+    sweep = np.concatenate([pair[0] for pair in sweeps])
+    vamp = np.concatenate([pair[1][0] for pair in sweeps])
+    _rising(sweep, vamp, "the slope sweeps")
+    slope = measure.local_slope(sweep, vamp, temp, span=10.0)
+    if slope == 0:
+        raise MeasurementError("vamp does not move with temperature")
+    rms = measure.integrated_rms(freq, density)
+    show("rms_uv", rms * 1e6)
+    show("simulator_rms_uv", total[0] * 1e6)
+    show("rf_unit_uv", resistor_f[0] * 1e6)
+    show("rg_unit_uv", resistor_g[0] * 1e6)
+    show("slope_mv_c", slope * 1e3)
+    show("rms_c", rms / abs(slope))
 
 
 def bufloop(folder):
@@ -137,16 +221,17 @@ def channel(folder):
     show("code_error", found - expected)
 
 
-BENCHES = {name: globals()[name] for name in ("core", "oppoints", "gain", "gainloop", "bufloop", "trip", "channel")}
+BENCHES = {name: globals()[name] for name in ("core", "oppoints", "gain", "gainloop", "noise", "bufloop", "trip", "channel")}
 
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         print(f"usage: python3 -m slivet.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
-    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
-        print(f"error: no run folder {folder}", file=sys.stderr)
+    name = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
+        print(f"error: no run folder {name!r}", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[1]](folder)

@@ -49,6 +49,92 @@ def test_supply_shift_in_degrees():
     assert measure.supply_shift(temp, low, high) == pytest.approx(0.5, rel=1e-6)
 
 
+def bent(slope_cold=0.9e-3, slope_hot=1.3e-3):
+    """vtemp-like curve on the core bench's grid, and its exact local slope."""
+    temp = np.arange(-40.0, 151.0, 10.0)
+    curvature = (slope_hot - slope_cold) / (2 * 190)
+    return temp, 0.12 + slope_cold * (temp + 40) + curvature * (temp + 40) ** 2, slope_cold + 2 * curvature * (temp + 40)
+
+
+def test_supply_shift_uses_the_local_slope():
+    temp, low, slope = bent()
+    assert measure.supply_shift(temp, low, low + 0.2 * slope) == pytest.approx(0.2, rel=0.02)
+
+
+def test_supply_shift_tells_twice_the_shift():
+    temp, low, _ = bent()
+    single = measure.supply_shift(temp, low, low + 0.1e-3)
+    double = measure.supply_shift(temp, low, low + 0.2e-3)
+    assert double / single == pytest.approx(2, rel=1e-9)
+
+
+def test_supply_shift_sign_does_not_matter():
+    temp, low, _ = bent()
+    reference = measure.supply_shift(temp, low, low + 0.1e-3)
+    assert measure.supply_shift(temp, low, low - 0.1e-3) == pytest.approx(reference, rel=1e-9)
+    assert measure.supply_shift(temp, low + 0.1e-3, low) == pytest.approx(reference, rel=1e-9)
+
+
+def test_supply_shift_of_a_falling_output():
+    temp, low, _ = bent()
+    assert measure.supply_shift(temp, -low, -low - 0.1e-3) == pytest.approx(measure.supply_shift(temp, low, low + 0.1e-3), rel=1e-9)
+
+
+@pytest.mark.parametrize("cold, hot", [(0.3e-3, 0.1e-3), (0.1e-3, 0.3e-3)])
+def test_supply_shift_picks_the_worst_temperature(cold, hot):
+    temp, low, slope = bent()
+    shift = cold + (hot - cold) * (temp + 40) / 190
+    mean_slope = slope + (hot - cold) / 190 / 2
+    expected = np.max(shift / mean_slope)
+    assert measure.supply_shift(temp, low, low + shift) == pytest.approx(expected, rel=0.02)
+    assert expected == pytest.approx(0.3e-3 / 0.9e-3 if cold > hot else 0.3e-3 / 1.3e-3, rel=0.03)
+
+
+def test_supply_shift_refuses_a_folded_output():
+    temp = np.arange(-40.0, 151.0, 10.0)
+    low = 0.2 - 1e-5 * (temp - 50) ** 2
+    with pytest.raises(MeasurementError):
+        measure.supply_shift(temp, low, low + 1e-4)
+
+
+def test_supply_shift_refuses_a_falling_sweep():
+    temp, low, _ = bent()
+    with pytest.raises(MeasurementError):
+        measure.supply_shift(temp[::-1], low[::-1], low[::-1] + 1e-4)
+
+
+def test_supply_shift_refuses_unequal_series():
+    temp, low, _ = bent()
+    with pytest.raises(MeasurementError):
+        measure.supply_shift(temp, low, low[:-1])
+
+
+# end-point slope and series checks
+def test_endpoint_slope_known_and_doubled():
+    temp = np.array([-40.0, 27.0, 150.0])
+    assert measure.endpoint_slope(temp, 0.1 + 1.1e-3 * (temp + 40)) == pytest.approx(1.1e-3)
+    assert measure.endpoint_slope(temp, 0.1 + 2.2e-3 * (temp + 40)) == pytest.approx(2.2e-3)
+    assert measure.endpoint_slope(temp, 0.1 - 1.1e-3 * (temp + 40)) == pytest.approx(-1.1e-3)
+
+
+def test_endpoint_slope_refuses_no_span():
+    with pytest.raises(MeasurementError):
+        measure.endpoint_slope([27.0, 27.0], [0.1, 0.2])
+
+
+@pytest.mark.parametrize("x, y", [([1.0, 2.0], [1.0]), ([1.0], [1.0]), ([1.0, math.nan], [1.0, 2.0]), ([1.0, 2.0], [1.0, math.inf])])
+def test_checked_refuses_bad_series(x, y):
+    with pytest.raises(MeasurementError):
+        measure._checked(x, y)
+
+
+def test_nonlinearity_of_a_falling_output():
+    temp, volts = quadratic(2e-7)
+    found, slope = measure.nonlinearity(temp, 1.6 - volts)
+    assert found == pytest.approx(2e-7 * 95**2 / 1.7e-3, rel=1e-3)
+    assert slope == pytest.approx(1.7e-3, rel=1e-6)
+
+
 # trip and release
 def comparator_sweeps(trip, release, step=0.1):
     heating = np.arange(60.0, 160.0, step)
@@ -139,6 +225,35 @@ def test_single_crossing():
 def test_three_crossings():
     sweep = np.linspace(0, 1.8, 181)
     assert measure.count_crossings(sweep, (sweep - 0.31) * (sweep - 0.92) * (sweep - 1.5)) == 3
+
+
+def test_crossings_do_not_depend_on_the_sign_convention():
+    sweep = np.linspace(0, 1.8, 91)
+    current = (sweep - 0.25) * (sweep - 0.73)
+    assert measure.count_crossings(sweep, current) == measure.count_crossings(sweep, -current) == 2
+
+
+def test_zero_current_state_at_the_sweep_start():
+    sweep = np.linspace(0, 1.8, 91)
+    current = 1e-6 * sweep * (sweep - 0.24) * (sweep - 0.73)
+    assert measure.count_crossings(sweep, current) == 3
+
+
+def test_touching_zero_counts_once():
+    sweep = np.linspace(0, 1.8, 91)
+    current = 1e-6 * (sweep - 0.6) ** 2
+    current[30] = 0.0
+    assert measure.count_crossings(sweep, current) == 1
+
+
+def test_no_crossing():
+    sweep = np.linspace(0, 1.8, 91)
+    assert measure.count_crossings(sweep, np.full_like(sweep, -1e-6)) == 0
+
+
+def test_crossings_refuse_a_short_sweep():
+    with pytest.raises(MeasurementError):
+        measure.count_crossings([0.0, 1.0], [-1.0, 1.0])
 
 
 # phase margin
