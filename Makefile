@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slivet.toml
 
-.PHONY: all build gmid netlists layout vamp-curve test signoff pending clean
+.PHONY: all build gmid netlists layout vamp-curve range-crossings test signoff pending clean
 
 all: build test
 
@@ -28,6 +28,10 @@ netlists:
 # change to a block
 vamp-curve:
 	$(PYTHON) scripts/vamp_curve.py --out tests/cases/vamp_typical.csv
+
+# the ranges' crossings, outside CI; results are recorded in doc/range_crossings.rst
+range-crossings: layout
+	signoff run signoff/crossings.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -8,8 +8,7 @@ Slivet channel: power-up at code 15, then codes stepped down until OT rises
 .csparam tstart = {tstart}
 .csparam tstep = {tstep}
 
-* supply ramps at power-up; the trim reads it as a 1.80 V dc level
-vsupply vdd 0 dc 1.8 pwl(0 0 10u {vdd})
+vsupply vdd 0 dc {vdd}
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
 vtrim0 trim0_drive 0 dc 0
@@ -26,15 +25,18 @@ vtrip3 trip3_drive 0 pulse({vdd} 0 {tstart + 7 * tstep} {tedge} {tedge} {8 * tst
 
 .include trim.spice
 
+* the transient starts from zero with uic, supply and logic pins stepping up together at the
+* start: a power-up with clr held by not-ready
 .control
-save v(ot)
+save v(ot) v(xch.vamp) v(xch.vtrip) v(xch.ready)
 let tend = tstart + 15 * tstep
-tran 100n $&tend
+tran 100n $&tend uic
 wrdata channel_ot.dat v(ot)
+wrdata channel_analog.dat v(xch.vamp) v(xch.vtrip) v(xch.ready)
 
 setplot new
 let starts = tstart + tstep * vector(16) - tstep
-let starts[0] = 0
+let starts[0] = 1u
 let codes = 15 - vector(16)
 setscale starts
 wrdata channel_steps.dat codes

@@ -18,9 +18,6 @@ vtrip3 trip3_drive 0 dc 0
 * the loop closes through this node, so the force source carries the loop's imbalance
 vforce xch.xcore.g 0 dc 0
 
-* the test buffer's mux node floats while test is off, and a plain op can then land on a false
-* solution of the whole circuit; 1 gohm gives it a dc path
-rfloat xch.xtestbuf.in 0 1g
 
 .control
 save i(vforce)

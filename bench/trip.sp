@@ -22,7 +22,7 @@ vtrip3 trip3_drive 0 dc 0
 * VREF at zero: the comparator trips once ready rises and stays tripped only above the release.
 * The fixture's source stays in: with VREF driven by the controlled source alone, the optran
 * power-up ended with vtemp at 2.3 V, above the supply.
-.param tramp = 200u
+.param tramp = 150u
 vstart start 0 dc 1
 vramp ramp_source 0 dc 10
 rramp ramp_source ramp {9.5 * tramp / 1n}
@@ -37,15 +37,31 @@ rsoft vref_soft vref 100
 
 .control
 * Every operating point is a power-up at one die temperature: optran ramps every source over 5 us
-* and runs 250 us. Its first 0 skips the plain Newton try, which after a ramped point could
-* converge at once on the all-zero state and return it with no message; plain operating points
-* of this channel also fell back to a 10 us transient at some temperatures.
+* and runs 200 us, 50 us past the end of VREF's soft start. Its first 0 skips the plain Newton
+* try, which after a ramped point could converge at once on the all-zero state and return it with
+* no message; plain operating points of this channel also fell back to a 10 us transient at some
+* temperatures.
 
 * analog crossings of vamp and each tap centre the brackets of the decisions; the release sits
 * lower by the release offset, about 40 mV at 115 C and growing like ut, over the local slope
 save v(xch.vamp) v(xch.xtripdac.tap0) v(xch.xtripdac.tap1) v(xch.xtripdac.tap2) v(xch.xtripdac.tap3) v(xch.xtripdac.tap4) v(xch.xtripdac.tap5) v(xch.xtripdac.tap6) v(xch.xtripdac.tap7) v(xch.xtripdac.tap8) v(xch.xtripdac.tap9) v(xch.xtripdac.tap10) v(xch.xtripdac.tap11) v(xch.xtripdac.tap12) v(xch.xtripdac.tap13) v(xch.xtripdac.tap14) v(xch.xtripdac.tap15)
-optran 0 0 0 2u 250u 5u
-dc temp 80 155 25
+optran 0 0 0 2u 200u 5u
+foreach attempt 1 2
+  dc temp 80 155 25
+  set sweep_plot = $curplot
+  let sweep_bad = 0
+  if vecmin(v(xch.vamp)) < 0.2
+    let sweep_bad = 1
+  end
+  if vecmax(v(xch.vamp)) > 1.4
+    let sweep_bad = 1
+  end
+  set sweep_bad_text = "$&sweep_bad"
+  if $sweep_bad_text = 0
+    break
+  end
+end
+setplot $sweep_plot
 set keep = $curplot
 let sweep_t = 80 + 25 * vector(4)
 let rise_center = 85 + 4 * vector(16)
@@ -78,12 +94,13 @@ setscale sweep_t
 set rise_codes = ( 0 8 15 )
 set release_codes = ( 0 8 15 )
 if mismatch = 0
-  set rise_codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
-  set release_codes = ( 0 4 8 12 15 )
+  set rise_codes = ( 0 4 8 12 15 )
 end
 
 * rise: bracket of 0.6 C on the crossing, stepped out by 1 C when both ends agree, 5 decisions
-* at most; release: 1.2 C on its crossing, halved once, stepped out by 1.5 C, 6 at most.
+* at most; release: 1.2 C on its crossing, halved once, stepped out by 1.5 C, 6 at most. To keep
+* a run within its 3 minutes at ff_hot, the rise is decided at codes 0, 4, 8, 12 and 15 and the
+* release at codes 0, 8 and 15; the analog crossings of every code are recorded.
 save v(ot) v(vdd) v(vref) v(xch.ready) v(xch.vamp) v(xch.vtrip)
 let decisions = 0
 foreach side 0 1
@@ -142,26 +159,42 @@ foreach side 0 1
       set point_text = "$&point"
       set start_text = "$&start"
       alter vstart dc = $start_text
-      dc temp $point_text $point_text 1
-      set ot_text = "$&v(ot)"
-      set vdd_text = "$&v(vdd)"
-      set vref_text = "$&v(vref)"
-      set ready_text = "$&v(xch.ready)"
-      set vamp_text = "$&v(xch.vamp)"
-      set vtrip_text = "$&v(xch.vtrip)"
-      setplot $keep
-      let decisions = decisions + 1
+      foreach attempt 1 2
+        dc temp $point_text $point_text 1
+        set ot_text = "$&v(ot)"
+        set vdd_text = "$&v(vdd)"
+        set vref_text = "$&v(vref)"
+        set ready_text = "$&v(xch.ready)"
+        set vamp_text = "$&v(xch.vamp)"
+        set vtrip_text = "$&v(xch.vtrip)"
+        setplot $keep
+        let decisions = decisions + 1
 
-      * a point that did not power up is recorded as -1, which the measurement refuses
-      let level = $ot_text
-      if abs($vdd_text - vdd_corner) > 0.01 * vdd_corner
-        let level = -1
-      end
-      if $ready_text < half
-        let level = -1
-      end
-      if abs($vref_text - vref_nominal) > 5m
-        let level = -1
+        * a point that did not power up is tried once more 0.01 C higher, then recorded as -1,
+        * which the measurement refuses; at ff_hot a few power-ups ended with vamp at the
+        * supply, twice at the same point, where a plain transient of that point settles
+        let level = $ot_text
+        if abs($vdd_text - vdd_corner) > 0.01 * vdd_corner
+          let level = -1
+        end
+        if $ready_text < half
+          let level = -1
+        end
+        if abs($vref_text - vref_nominal) > 5m
+          let level = -1
+        end
+        if $vamp_text < 0.2
+          let level = -1
+        end
+        if $vamp_text > 1.4
+          let level = -1
+        end
+        if level > -0.5
+          break
+        end
+        echo "trip_retry at $point_text C"
+        let point = point + 0.01
+        set point_text = "$&point"
       end
       let record_t[n] = point
       let record_ot[n] = level

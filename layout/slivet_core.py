@@ -306,12 +306,18 @@ ROW_CASCODE = [
     mos_entry("pcb_test", PLVT, 7, 4, "C G C", ["sb_test", "ib_test"], "vcp"),
     TAP,
     mos_entry("pvcp", PLVT, 0.6, 20, "C G C", ["vcp", "vdd"], "vcp"),
-    mos_entry("prdy", PLVT, 1, 20, "C G C", ["rdycap", "vdd"], "pg"),
     TAP,
     mos_entry("mi1p", PFET, 0.42, 1, "C G C", ["rdyb", "vdd"], "rdycap"),
     mos_entry("mi2p", PFET, 0.84, 0.15, "C G C", ["ready", "vdd"], "rdyb"),
     TAP,
-    mos_entry("mpu", PFET, 0.64, 20, "C G S G S G S G S G C", ["sense", "vdd"], "g"),
+]
+
+# ready delay and start-up pull-up, the two long stacks
+ROW_STACKS = [
+    TAP,
+    mos_entry("prdy", PLVT, 0.6, 20, "C G S G S G S G S G C", ["rdycap", "vdd"], "pg"),
+    TAP,
+    mos_entry("mpu", PFET, 0.64, 20, "C G S G S G S G S G C", ["sense", "vdd"], "vcn"),
     TAP,
 ]
 
@@ -329,7 +335,7 @@ def unit_row(names):
             mos_entry("units", PLVT, 6, 20, UNIT_PATTERN, [nets[2], "vdd", nets[3]], "pg", True), TAP]
 
 
-ROWS = [ROW_PAIR, ROW_FOLLOWER, ROW_CASCODE] + [unit_row(names) for names in UNITS]
+ROWS = [ROW_PAIR, ROW_FOLLOWER, ROW_CASCODE] + [unit_row(names) for names in UNITS] + [ROW_STACKS]
 PMOS_ROWS = range(2, len(ROWS))
 GAP = 1.0
 
@@ -463,8 +469,8 @@ def main(out):
         d.mim(0.5 + i * 37.0, cap_y, 35.0)
     for i in range(3):
         d.rect("met4", 34.0 + i * 37.0, cap_y + 10, 40.0 + i * 37.0, cap_y + 20)
-    d.mim(148.5 + 2.0, cap_y, 30.0)
-    d.rect("met3", 0.0, cap_y - 0.2, 181.0, cap_y + 35.2)
+    d.mim(148.5 + 2.0, cap_y, 60.0)
+    d.rect("met3", 0.0, cap_y - 0.2, 211.0, cap_y + 60.2)
     wires.extra = {}
     plate_y = rows_y[3] + 3.0
     xt = wires.trunk_x["vss"]
@@ -474,8 +480,7 @@ def main(out):
     d.via2(xt, plate_y)
     wires.extra["vss"] = plate_y
     # the ready capacitor's top plate leaves above the filter capacitors
-    d.rect("met4", 160.0, cap_y + 29.0, 161.0, cap_y + 37.0)
-    for net, ym, xm in (("vtemp", cap_y + 33.0, 1.0), ("rdycap", cap_y + 36.5, 161.0)):
+    for net, ym, xm in (("vtemp", cap_y + 33.0, 1.0), ("rdycap", cap_y + 40.0, 161.0)):
         xt = wires.trunk_x[net]
         d.rect("met4", xt - 0.3, ym - 0.5, xm, ym + 0.5)
         d.via3(xt, ym)

@@ -189,18 +189,22 @@ XM3_7_a d3 tap top vss sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.5
 XMc3 vdd vcn d3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ gm/id 28 at 0.0024 uA/um (table nfet_01v8_lvt L1): m3 keeps 0.37 V or more
 
 * start-up
-XMpua sense g mpu_1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ high-vt pull-up off once g is up: 4 nA through five L20 against 6 uA
-XMpub mpu_1 g mpu_2 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMpuc mpu_2 g mpu_3 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMpud mpu_3 g mpu_4 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-XMpue mpu_4 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpua sense vcn mpu_1 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ pull-up off once vcn is up: 8 nA through five L20 at ff and 150 C against 3.3 uA in the cell; on g it drew 39 nA there
+XMpub mpu_1 vcn mpu_2 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpuc mpu_2 vcn mpu_3 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpud mpu_3 vcn mpu_4 vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XMpue mpu_4 vcn vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=20 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMpd sense g vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds sense low while g is up
 XMinj1 pg sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pg and vcp down while the cell is off
 XMinj2 vcp sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready
-XPrdy rdycap pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 90 nA into 1.8 pF: ready follows the core by some 20 us
-XCrdy rdycap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XPrdya rdycap pg rdy_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ five W0.6 L20 in series into 7.2 pF: ready rises 150 us or more after power-up at every corner, when vamp's power-up overshoot has fallen under 1 mV
+XPrdyb rdy_1 pg rdy_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPrdyc rdy_2 pg rdy_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPrdyd rdy_3 pg rdy_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XPrdye rdy_4 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XCrdy rdycap vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 XMrdyrst rdycap sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi1p rdyb rdycap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMi1n rdyb rdycap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -19,6 +19,7 @@ XMa1nb selamp tselb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 * through its 200 kohm filter; a pmos beside XMman would add little, as only gates follow the mux
 XMmt vtemp seltemp in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ smallest junction; vgs at least 1.3 V up to 0.32 V
 XMman vamp selamp in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 115 kohm at 0.75 V, ss -40 C, 1.62 V
+XMinoff in enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds in at vss while off: left floating, a plain op of the channel could land on a false state
 
 * sense taken at the pad on its own wire, so the output path sits inside the loop
 Xamp vdd vss in test test ib test_en enb slivet_testbuf_amp

@@ -153,6 +153,49 @@ def trip_points(rising_temp, rising_ot, falling_temp, falling_ot, high):
     return trip, release
 
 
+def read_number(path, name):
+    """A finite number that a deck printed as `name = value`; missing or garbled fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such record")
+    for line in path.read_text().splitlines():
+        parts = [part.strip() for part in line.split("=")]
+        if len(parts) == 2 and parts[0] == name:
+            try:
+                value = float(parts[1])
+            except ValueError:
+                break
+            if math.isfinite(value):
+                return value
+            break
+    raise MeasurementError(f"{path}: no number for {name}")
+
+
+def decision_edge(temp, ot, high, resolution):
+    """Edge temperature and half-width of a bracket of comparator decisions.
+
+    Each point is OT at the end of a power-up at one die temperature: low below the
+    edge and high above it. A point recorded as negative did not power up. The edge
+    is the middle of the narrowest bracket, which must be no wider than twice the
+    resolution.
+    """
+    temp, ot = _checked(temp, ot)
+    if np.any(ot < -0.5):
+        raise MeasurementError(f"a power-up at {temp[np.argmax(ot < -0.5)]:.3f} C did not settle")
+    if np.any((ot > 0.1 * high) & (ot < 0.9 * high)):
+        raise MeasurementError("OT is between the logic levels at the end of a power-up")
+    tripped = ot > high / 2
+    if tripped.all() or not tripped.any():
+        raise MeasurementError("the decisions do not bracket the edge")
+    below, above = float(np.max(temp[~tripped])), float(np.min(temp[tripped]))
+    if below >= above:
+        raise MeasurementError(f"OT is high at {above:.3f} C and low at {below:.3f} C")
+    half = (above - below) / 2
+    if half > resolution * (1 + 1e-6):
+        raise MeasurementError(f"the search stopped at a bracket of {2 * half:.3f} C")
+    return (below + above) / 2, half
+
+
 def worst(values, target=0.0):
     """The value farthest from target, keeping its sign."""
     values = [float(value) for value in values]

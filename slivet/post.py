@@ -169,46 +169,66 @@ def bufloop(folder):
     show("phase_margin_deg", margin)
 
 
-def _bisection(path):
-    temp, (ot,) = measure.read_columns(path, 1)
-    order = np.argsort(temp)
-    return temp[order], ot[order]
+RISE_RESOLUTION_C = 0.3
+RELEASE_RESOLUTION_C = 0.3
+RELEASE_CODES = [0, 8, 15]
+RISE_CODES = [0, 4, 8, 12, 15]
+
+
+def _trim(folder):
+    if not measure.read_flag(folder / "trim.txt", "trim_valid"):
+        raise MeasurementError("the trim power-up did not settle")
+    code = measure.read_number(folder / "trim.txt", "trim")
+    if code != round(code) or not 0 <= code <= 31:
+        raise MeasurementError(f"trim code {code} is not one of 0 to 31")
+    show("trim_code", code)
+    show("trim_reading_v", measure.read_number(folder / "trim.txt", "trim_reading"))
+
+
+def _decisions(folder, name, code, resolution, high):
+    temp, (ot, _vamp, _vtrip) = measure.read_columns(folder / f"trip_{name}{code}.dat", 3)
+    return measure.decision_edge(temp, ot, high, resolution)
 
 
 def trip(folder):
-    """Trip and release of each code from bisected dc points.
+    """Rise and release of each code, from power-up decisions of the channel's comparator.
 
-    The run at tt without mismatch records all 16 codes, the others codes 0, 8 and 15. The
-    release comes from a second comparator with its own mismatch draw, so a mismatch run
-    records the trip only, and the hysteresis is printed from the runs without mismatch.
+    Runs without mismatch decide the rise of codes 0, 4, 8, 12 and 15, mismatch runs codes
+    0, 8 and 15; both decide the release of codes 0, 8 and 15. The analog crossing of vamp and
+    each tap is printed for every code. The hysteresis row is held without mismatch, so a
+    mismatch run prints its spread under another name.
     """
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     mismatch = measure.read_flag(folder / "trip_mismatch.txt", "run_mismatch")
+    _trim(folder)
+    rise_codes = RELEASE_CODES if mismatch else RISE_CODES
     present = [code for code in CODES if (folder / f"trip_rise{code}.dat").is_file()]
-    if present not in ([0, 8, 15], list(CODES)):
-        raise MeasurementError(f"trip records for codes {present}: expected 0, 8 and 15, or all 16")
-    errors, spans = [], []
-    for code in present:
-        rise_temp, rise_ot = _bisection(folder / f"trip_rise{code}.dat")
-        if mismatch:
-            rising = measure.rising_trip(rise_temp, rise_ot, high)
-        else:
-            fall_temp, fall_ot = _bisection(folder / f"trip_fall{code}.dat")
-            rising, falling = measure.trip_points(rise_temp, rise_ot, fall_temp[::-1], fall_ot[::-1], high)
-            spans.append(rising - falling)
-            show(f"falling_c_code{code}", falling)
-        errors.append(rising - trip_temperature(code))
-        show(f"rising_c_code{code}", rising)
+    if present != rise_codes:
+        raise MeasurementError(f"rise records for codes {present}, expected {rise_codes}")
+    rising, errors = {}, []
+    for code in rise_codes:
+        rising[code], half = _decisions(folder, "rise", code, RISE_RESOLUTION_C, high)
+        errors.append(rising[code] - trip_temperature(code))
+        show(f"rising_c_code{code}", rising[code])
+    spans = []
+    for code in RELEASE_CODES:
+        falling, half = _decisions(folder, "release", code, RELEASE_RESOLUTION_C, high)
+        spans.append(rising[code] - falling)
+        show(f"falling_c_code{code}", falling)
     show("error_c", measure.worst(errors))
-    if mismatch:
-        print("note: mismatch run, the release and the hysteresis are taken from the runs without mismatch")
-    else:
-        show("hysteresis_c", measure.worst(spans, target=10.0))
+    show("hysteresis_sample_c" if mismatch else "hysteresis_c", measure.worst(spans, target=10.0))
+    codes, (crossings, _release) = measure.read_columns(folder / "trip_centers.dat", 2)
+    if not np.array_equal(codes, np.arange(16)):
+        raise MeasurementError("trip_centers.dat does not list codes 0 to 15")
+    show("crossing_error_c", measure.worst(crossings - [trip_temperature(code) for code in CODES]))
 
 
 def channel(folder):
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
     temp = float(os.environ["SIGNOFF_TEMP"])
+    _trim(folder)
     time, (ot,) = measure.read_columns(folder / "channel_ot.dat", 1)
     starts, (codes,) = measure.read_columns(folder / "channel_steps.dat", 1)
     steps = [(float(start), int(round(code))) for start, code in zip(starts, codes)]
