@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG = signoff/slivet.toml
 
-.PHONY: all build gmid netlists layout vamp-curve range-crossings test signoff pending clean
+.PHONY: all build gmid netlists layout vamp-curve range-crossings trip-all-codes test signoff pending clean
 
 all: build test
 
@@ -32,6 +32,11 @@ vamp-curve:
 # the ranges' crossings, outside CI; results are recorded in doc/range_crossings.rst
 range-crossings: layout
 	signoff run signoff/crossings.toml
+
+# rise and release of every trip code at the three corners, outside CI; results are recorded in
+# doc/trip_all_codes.rst
+trip-all-codes: layout
+	signoff sim $(CONFIG) trip --corner tt,ss_cold,ff_hot --samples 0 -j 1 --at all_codes=1 --out build/signoff/trip_all_codes
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -258,3 +258,74 @@ The first common-centroid table placed two of the test buffer's bias units on th
 branch (ten branch units and two test units). LVS found it (sp1 with 11 devices against
 9). The table now holds 8, 4, 4 and 4 units, each group point-symmetric about the array's
 centre. The same slip is kept as the planted layout fault.
+
+Channel around the new core
+===========================
+
+Gain stage loop not opened by its bench
+---------------------------------------
+
+The first gainloop bench injected on the vtemp wire, which lies outside both loops of the
+gain stage: they close inside slivet_gain. The stage is now split into slivet_gain_stage,
+whose amplifier and follower outputs are ports, and a wrapper that closes them; the bench
+breaks each loop at its output and measures it by voltage and current injection at the same
+point (Middlebrook, "Measurement of loop gain in feedback systems"; Tian et al., "Striving for
+small-signal stability"). Two old comments did not hold under the right measurement (a 5 pF
+Miller capacitor gives 43 deg, not 35 deg, and the follower keeps 56 deg without the tap
+capacitor, not 36 deg) and were corrected.
+
+vofs follower in triode
+-----------------------
+
+With G = 3.6 for the new core's slope, vofs sits at 52 to 76 mV over the trim codes, and the
+follower's output NMOS works in triode with its drain at vofs (gm/gds 5 at tt, 1 to 2 at
+150 C). No pair of G and vofs that keeps the vamp slope near 4 mV/C and vamp inside 0.2 to
+1.4 V leaves it room. Its systematic error moves by 0.13 mV at most over -40 to 150 C (about
+0.1 C at vamp), from the gain bench's scratch operating points; the follower's loop keeps 44 dB
+of gain at ff_hot, code 31. Not fixed.
+
+False operating points
+----------------------
+
+Plain operating points of the whole channel landed on false states: with the test buffer off
+its mux node had no dc path, and at 80 C, 1.98 V a point sat 30 mV high at 18.8 uA; in one
+dc sweep a point at ff, 70 C sat 49 mV high; with the comparator latch and the ready inverter
+in the deck, -40 C and 1.62 V gave a half-started core (1.9 and 17 uA states). A transient
+from each of them returns to the working point within 50 to 100 us. The test buffer now holds
+its mux node at vss while off (XMinoff); the core bench takes each temperature as its own
+operating point from a reset circuit, with 500 newton steps, and loads the core's comparator
+bias output with the comparator's bias diode instead of the whole comparator. The gain and
+noise benches refuse a vamp sweep that does not rise at every point.
+
+Start-up share at ff_hot
+------------------------
+
+The start-up pull-up, five W0.64 L20 pfet_01v8 in series with their gates on g, drew 39 nA at
+ff, 150 C and 1.98 V, 1.17% of the cell's current against 1%. Its gates now hang on vcn, which
+sits 0.2 V above g once the core runs and at ground while it is off: 8 nA, 0.24%.
+
+ready before the channel settles
+--------------------------------
+
+ready rose 3 to 11 us after power-up, because the ready ramp's copy of the mirror current is
+large while the injector pulls pg down. vamp then still overshot by 37 to 70 mV, and at 135 C
+with TRIP = 15 the comparator tripped at about 52 us and held (channel bench, +3 codes). The
+ramp is now five W0.6 L20 in series into 7.2 pF: ready rises at 232, 317 and 410 us at ff_hot,
+tt and ss_cold (channel bench at 135 C), when vamp is within 0.3 to 1 mV of its final value.
+The delay costs the trip bench, whose decisions are power-ups, about twice its time.
+
+Startup bench on the drawn core
+-------------------------------
+
+Extraction renumbers the core's devices, so the startup bench's current probes by instance
+name failed on the drawn core. The bench now reads the cell's and the start-up circuit's
+currents from replicas in the deck (the m1 stack, the source resistor, the pull-up stack and
+both injectors), driven from the core's own nodes by unity-gain sources. The first version
+averaged the absolute value of each replica current, which counted their ripple: 0.95% at tt
+for a static 0.01%; the signed averages are taken first now.
+
+Planted fault that did not reach the drawn core
+-----------------------------------------------
+
+With the core drawn, a patch to its schematic no longer reaches the simulation. The planted
+start-up fault now patches the schematic and the layout script alike and rebuilds the layout.

@@ -107,10 +107,12 @@ Cases from the second review
      - A miswired tap mux on codes 4 to 7 gives 8 C errors that codes 0, 8
        and 15 never see.
      - fixed
-     - The trip bench bisects the rising trip of all 16 codes in every run
-       without mismatch and reports the worst error in trip_error; the
-       mismatch runs take codes 0, 8 and 15.
-     - trip bench, rising_c_codeN for every code.
+     - Every run of the trip bench finds the analog crossing of vamp with
+       all 16 taps, held by the project's row tap_crossings; the comparator
+       decides rise and release at codes 0, 8 and 15 in CI, which keeps a
+       run under 3 minutes, and at all 16 codes in ``make trip-all-codes``
+       (Trip points of every code).
+     - trip bench, tap_crossings at every corner; trip-all-codes record.
    * - 3
      - The search drives the OT pin, so a hot production test can shut the
        PMIC down, and entering test mode can clear a real over-temperature.

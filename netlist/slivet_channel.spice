@@ -11,7 +11,8 @@ xtripdac vdd vss vref vtrip trip0 trip1 trip2 trip3 slivet_tripdac
 * set is held low until the sequencer drives it
 xcomp vdd vss vamp vtrip ib_comp clr vss ot slivet_comp
 
-* clear while the core settles
+* clear while the core settles; the kit cell's subcircuit fixes its devices' w and l and gives
+* no junction areas, and cannot take them
 xready ready vss vss vdd vdd clr sky130_fd_sc_hd__inv_1
 
 * test buffer

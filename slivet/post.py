@@ -169,10 +169,10 @@ def bufloop(folder):
     show("phase_margin_deg", margin)
 
 
-RISE_RESOLUTION_C = 0.3
-RELEASE_RESOLUTION_C = 0.3
-RELEASE_CODES = [0, 8, 15]
-RISE_CODES = [0, 4, 8, 12, 15]
+# a retried decision sits 0.01 C off the bracket the search asked for
+RISE_RESOLUTION_C = 0.31
+RELEASE_RESOLUTION_C = 0.31
+TRIP_CODES = [0, 8, 15]
 
 
 def _trim(folder):
@@ -190,35 +190,40 @@ def _decisions(folder, name, code, resolution, high):
     return measure.decision_edge(temp, ot, high, resolution)
 
 
-def trip(folder):
-    """Rise and release of each code, from power-up decisions of the channel's comparator.
+def _present(folder, name, codes):
+    present = [code for code in CODES if (folder / f"trip_{name}{code}.dat").is_file()]
+    if present != codes:
+        raise MeasurementError(f"{name} records for codes {present}, expected {codes}")
 
-    Runs without mismatch decide the rise of codes 0, 4, 8, 12 and 15, mismatch runs codes
-    0, 8 and 15; both decide the release of codes 0, 8 and 15. The analog crossing of vamp and
-    each tap is printed for every code. The hysteresis row is held without mismatch, so a
-    mismatch run prints its spread under another name.
+
+def trip(folder):
+    """Rise and release from power-up decisions of the channel's comparator.
+
+    A run decides codes 0, 8 and 15, or every code when the deck's all_codes is set. The analog crossing of vamp and each tap is printed for every code. The hysteresis row is
+    held without mismatch, so a mismatch run prints its spread under another name.
     """
     high = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     mismatch = measure.read_flag(folder / "trip_mismatch.txt", "run_mismatch")
+    every_code = measure.read_flag(folder / "trip_mismatch.txt", "run_every_code")
+    if not measure.read_flag(folder / "trip_timing.txt", "sweep_valid"):
+        raise MeasurementError("the power-ups of the analog sweep did not settle")
     _trim(folder)
-    rise_codes = RELEASE_CODES if mismatch else RISE_CODES
-    present = [code for code in CODES if (folder / f"trip_rise{code}.dat").is_file()]
-    if present != rise_codes:
-        raise MeasurementError(f"rise records for codes {present}, expected {rise_codes}")
-    rising, errors = {}, []
-    for code in rise_codes:
-        rising[code], half = _decisions(folder, "rise", code, RISE_RESOLUTION_C, high)
-        errors.append(rising[code] - trip_temperature(code))
-        show(f"rising_c_code{code}", rising[code])
-    spans = []
-    for code in RELEASE_CODES:
-        falling, half = _decisions(folder, "release", code, RELEASE_RESOLUTION_C, high)
-        spans.append(rising[code] - falling)
+    show("ready_latest_us", 1e6 * measure.read_number(folder / "trip_timing.txt", "ready_latest"))
+    codes = list(CODES) if every_code else TRIP_CODES
+    _present(folder, "rise", codes)
+    _present(folder, "release", codes)
+    errors, spans = [], []
+    for code in codes:
+        rising, _half = _decisions(folder, "rise", code, RISE_RESOLUTION_C, high)
+        falling, _half = _decisions(folder, "release", code, RELEASE_RESOLUTION_C, high)
+        errors.append(rising - trip_temperature(code))
+        spans.append(rising - falling)
+        show(f"rising_c_code{code}", rising)
         show(f"falling_c_code{code}", falling)
     show("error_c", measure.worst(errors))
     show("hysteresis_sample_c" if mismatch else "hysteresis_c", measure.worst(spans, target=10.0))
-    codes, (crossings, _release) = measure.read_columns(folder / "trip_centers.dat", 2)
-    if not np.array_equal(codes, np.arange(16)):
+    numbers, (crossings, _release) = measure.read_columns(folder / "trip_centers.dat", 2)
+    if not np.array_equal(numbers, np.arange(16)):
         raise MeasurementError("trip_centers.dat does not list codes 0 to 15")
     show("crossing_error_c", measure.worst(crossings - [trip_temperature(code) for code in CODES]))
 

@@ -27,11 +27,12 @@ def write_search(path, edge, center, width=0.3):
     np.savetxt(path, rows)
 
 
-def write_run(folder, rising, falling, mismatch=False, trim="1.6e+01", valid="1", crossing=0.0):
+def write_run(folder, rising, falling, mismatch=False, every_code=False, trim="1.6e+01", valid="1", crossing=0.0, sweep="1"):
     codes = np.arange(16.0)
     centers = 85.0 + 4.0 * codes + crossing
     np.savetxt(folder / "trip_centers.dat", np.column_stack([codes, centers, codes, centers - 10.0]))
-    (folder / "trip_mismatch.txt").write_text(f"run_mismatch = {1.0 if mismatch else 0.0:e}\n")
+    (folder / "trip_mismatch.txt").write_text(f"run_mismatch = {float(mismatch):e}\nrun_every_code = {float(every_code):e}\n")
+    (folder / "trip_timing.txt").write_text(f"sweep_valid = {sweep}\nready_latest = 4.4e-04\nstop = 5.65e-04\n")
     (folder / "trim.txt").write_text(f"trim = {trim}\ntrim_reading = 5.3e-01\ntrim_valid = {valid}\n")
     for code, edge in rising.items():
         write_search(folder / f"trip_rise{code}.dat", edge, edge)
@@ -39,8 +40,12 @@ def write_run(folder, rising, falling, mismatch=False, trim="1.6e+01", valid="1"
         write_search(folder / f"trip_release{code}.dat", edge, edge)
 
 
-def nominal(offset=0.0, codes=tuple(post.RISE_CODES)):
+def nominal(offset=0.0, codes=tuple(post.TRIP_CODES)):
     return {code: 85.0 + 4.0 * code + offset for code in codes}
+
+
+def released(offset=-10.0, codes=tuple(post.TRIP_CODES)):
+    return nominal(offset, codes)
 
 
 # decision_edge
@@ -116,8 +121,7 @@ def test_number_without_file_raises(tmp_path):
 # trip
 
 def test_trip_known_run(tmp_path, capsys):
-    rising = nominal(0.4)
-    write_run(tmp_path, rising, {0: 75.5, 8: 107.6, 15: 135.0})
+    write_run(tmp_path, nominal(0.4), {0: 75.5, 8: 107.6, 15: 135.0})
     post.trip(tmp_path)
     values = figures(capsys)
     assert values["error_c"] == pytest.approx(0.4)
@@ -125,34 +129,44 @@ def test_trip_known_run(tmp_path, capsys):
     assert values["rising_c_code8"] == pytest.approx(117.4)
     assert values["falling_c_code0"] == pytest.approx(75.5)
     assert values["trim_code"] == 16
+    assert values["ready_latest_us"] == pytest.approx(440.0)
 
 
 def test_trip_error_scales(tmp_path, capsys):
-    rising = nominal(0.8)
-    write_run(tmp_path, rising, {0: 75.0, 8: 107.0, 15: 135.0})
+    write_run(tmp_path, nominal(0.8), released(-9.2))
     post.trip(tmp_path)
-    assert figures(capsys)["error_c"] == pytest.approx(0.8)
+    values = figures(capsys)
+    assert values["error_c"] == pytest.approx(0.8)
+    assert values["hysteresis_c"] == pytest.approx(10.0)
+
+
+def test_trip_error_and_hysteresis_scale_together(tmp_path, capsys):
+    write_run(tmp_path, nominal(1.6), released(-20.0 + 1.6))
+    post.trip(tmp_path)
+    values = figures(capsys)
+    assert values["error_c"] == pytest.approx(1.6)
+    assert values["hysteresis_c"] == pytest.approx(20.0)
 
 
 def test_trip_error_keeps_its_sign(tmp_path, capsys):
-    write_run(tmp_path, nominal(-1.2), {0: 74.0, 8: 106.0, 15: 134.0})
+    write_run(tmp_path, nominal(-1.2), released(-11.2))
     post.trip(tmp_path)
     assert figures(capsys)["error_c"] == pytest.approx(-1.2)
 
 
-@pytest.mark.parametrize("late, early", [(4, 12), (12, 4)])
+@pytest.mark.parametrize("late, early", [(0, 15), (15, 0), (8, 15)])
 def test_trip_worst_error_in_either_order(tmp_path, capsys, late, early):
     rising = nominal()
     rising[late] += 1.5
     rising[early] -= 2.5
-    write_run(tmp_path, rising, {0: 75.0, 8: 107.0, 15: 135.0})
+    write_run(tmp_path, rising, {code: rising[code] - 10.0 for code in rising})
     post.trip(tmp_path)
     assert figures(capsys)["error_c"] == pytest.approx(-2.5)
 
 
 @pytest.mark.parametrize("wide, narrow", [(0, 15), (15, 0)])
 def test_trip_worst_hysteresis_in_either_order(tmp_path, capsys, wide, narrow):
-    falling = {code: 75.0 + 4.0 * code for code in (0, 8, 15)}
+    falling = released()
     falling[wide] -= 2.0
     falling[narrow] += 1.0
     write_run(tmp_path, nominal(), falling)
@@ -162,26 +176,46 @@ def test_trip_worst_hysteresis_in_either_order(tmp_path, capsys, wide, narrow):
 
 @pytest.mark.parametrize("crossing", [0.6, -1.2])
 def test_trip_crossing_error(tmp_path, capsys, crossing):
-    write_run(tmp_path, nominal(), {0: 75.0, 8: 107.0, 15: 135.0}, crossing=crossing)
+    write_run(tmp_path, nominal(), released(), crossing=crossing)
     post.trip(tmp_path)
     assert figures(capsys)["crossing_error_c"] == pytest.approx(crossing)
 
 
 def test_trip_garbled_crossings_raise(tmp_path):
-    write_run(tmp_path, nominal(), {0: 75.0, 8: 107.0, 15: 135.0})
+    write_run(tmp_path, nominal(), released())
     (tmp_path / "trip_centers.dat").write_text("0 85.0 0\n")
     with pytest.raises(MeasurementError):
         post.trip(tmp_path)
 
 
 def test_trip_extra_code_raises(tmp_path):
-    write_run(tmp_path, nominal(codes=range(16)), {0: 75.0, 8: 107.0, 15: 135.0})
+    write_run(tmp_path, nominal(codes=range(16)), released())
+    with pytest.raises(MeasurementError):
+        post.trip(tmp_path)
+
+
+def test_trip_every_code(tmp_path, capsys):
+    rising = nominal(0.2, range(16))
+    rising[11] += 0.9
+    write_run(tmp_path, rising, released(-9.8, range(16)), every_code=True)
+    post.trip(tmp_path)
+    values = figures(capsys)
+    assert values["error_c"] == pytest.approx(1.1)
+    assert values["hysteresis_c"] == pytest.approx(10.9)
+    assert values["rising_c_code11"] == pytest.approx(130.1)
+    assert values["falling_c_code4"] == pytest.approx(91.2)
+
+
+def test_trip_every_code_missing_one_raises(tmp_path):
+    falling = released(codes=range(16))
+    del falling[7]
+    write_run(tmp_path, nominal(codes=range(16)), falling, every_code=True)
     with pytest.raises(MeasurementError):
         post.trip(tmp_path)
 
 
 def test_trip_mismatch_run(tmp_path, capsys):
-    write_run(tmp_path, nominal(1.0, (0, 8, 15)), {0: 76.0, 8: 108.0, 15: 136.0}, mismatch=True)
+    write_run(tmp_path, nominal(1.0), released(-9.0), mismatch=True)
     post.trip(tmp_path)
     values = figures(capsys)
     assert values["error_c"] == pytest.approx(1.0)
@@ -190,8 +224,8 @@ def test_trip_mismatch_run(tmp_path, capsys):
 
 
 def test_trip_missing_code_raises(tmp_path):
-    write_run(tmp_path, nominal(), {0: 75.0, 8: 107.0, 15: 135.0})
-    (tmp_path / "trip_rise4.dat").unlink()
+    write_run(tmp_path, nominal(), released())
+    (tmp_path / "trip_rise8.dat").unlink()
     with pytest.raises(MeasurementError):
         post.trip(tmp_path)
 
@@ -203,15 +237,38 @@ def test_trip_missing_release_raises(tmp_path):
 
 
 def test_trip_garbled_record_raises(tmp_path):
-    write_run(tmp_path, nominal(), {0: 75.0, 8: 107.0, 15: 135.0})
+    write_run(tmp_path, nominal(), released())
     (tmp_path / "trip_rise8.dat").write_text("117.3 0.0 117.3\n")
+    with pytest.raises(MeasurementError):
+        post.trip(tmp_path)
+
+
+def test_trip_failed_power_up_raises(tmp_path):
+    write_run(tmp_path, nominal(), released())
+    np.savetxt(tmp_path / "trip_release15.dat", [[134.7, -1.0, 134.7, 0.0, 134.7, 0.0], [135.3, HIGH, 135.3, 0.8, 135.3, 0.8]])
+    with pytest.raises(MeasurementError):
+        post.trip(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["trip_timing.txt", "trip_mismatch.txt", "trim.txt", "trip_centers.dat"])
+def test_trip_missing_file_raises(tmp_path, name):
+    write_run(tmp_path, nominal(), released())
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError):
+        post.trip(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["sweep_valid = 0\nready_latest = 4.4e-04\n", "sweep_valid = 1\n", "sweep_valid = 1\nready_latest = late\n"])
+def test_trip_bad_timing_raises(tmp_path, text):
+    write_run(tmp_path, nominal(), released())
+    (tmp_path / "trip_timing.txt").write_text(text)
     with pytest.raises(MeasurementError):
         post.trip(tmp_path)
 
 
 @pytest.mark.parametrize("trim, valid", [("1.6e+01", "0"), ("3.2e+01", "1"), ("1.65e+01", "1")])
 def test_trip_bad_trim_raises(tmp_path, trim, valid):
-    write_run(tmp_path, nominal(), {0: 75.0, 8: 107.0, 15: 135.0}, trim=trim, valid=valid)
+    write_run(tmp_path, nominal(), released(), trim=trim, valid=valid)
     with pytest.raises(MeasurementError):
         post.trip(tmp_path)
 
