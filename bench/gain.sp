@@ -3,6 +3,10 @@ Slivet gain: gain-stage output range at the end codes and every trim step at 85 
 .include fixture.spice
 
 vsupply vdd 0 dc {vdd}
+
+* with the default 100 newton steps an op fell back to gmin stepping, which at tt and 74 C
+* landed on a false point with vamp 0.35 V low; 500 steps converge to the working point
+.option itl1=500
 vtest_en test_en_drive 0 dc 0
 vtsel tsel_drive 0 dc 0
 vtrim0 trim0_drive 0 dc 0

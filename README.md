@@ -1,32 +1,36 @@
 # Slivet
 
 Slivet is a thermal-shutdown and temperature-monitor macro for a SKY130 PMIC. A
-cascoded dual-threshold core, which pairs nfet_01v8 with nfet_01v8_lvt, gives a
-voltage that falls with temperature. A non-inverting gain stage scales it and
-shifts it by a trimmed offset, and a comparator holds it against one of 16 taps
-of a resistor string from the PMIC's reference. OT rises when the die is hotter
-than the programmed trip, 85 + 4 x TRIP C, and falls again about 10 C lower. In
-test mode a buffer drives the filtered core output, or the gain-stage output for
-the trim, onto the TEST pin.
+reverse-Widlar dual-threshold core gives a voltage, vtemp, that rises about
+1.10 mV/C: an nfet_01v8 diode at high density sets a gate voltage g, an
+nfet_01v8_lvt device on a res_high_po resistor sets the current from the two
+thresholds, and a res_high_po divider from g with an nfet_01v8 follower takes
+the curvature and most of the threshold corner out. A non-inverting gain stage
+(G = 3.6) scales vtemp and shifts it by a trimmed offset, and a comparator holds
+the result, vamp, against one of 16 taps of a resistor string from the PMIC's
+reference. OT rises when the die is hotter than the programmed trip,
+85 + 4 x TRIP C, and falls again about 10 C lower. In test mode a buffer drives
+the filtered core output, or vamp for the trim, onto the TEST pin.
 
 ```
                        VREF ──────────────┬──────────────────────┐
  ┌───────────────┐  vtemp  ┌────────────┐ │ vamp   ┌──────────┐  │  ┌─────────────────┐
  │ slivet_core   ├────┬───►│ slivet_gain├─┼──┬────►│slivet_   │  └─►│ slivet_tripdac  │
- │ dual-VT cell, │    │    │ OTA, Rf/Rg,│ │  │  −  │comp      │◄────┤ 16 taps, 4-bit  │
- │ cascodes,     │    │    │ trim divider◄─┘  │  + │hysteresis├─► OT │ tree mux        │
- │ start-up, RC  │    │    └─────▲──────┘     │    └────▲─────┘     └────────▲────────┘
- └──┬─────┬──────┘    │    TRIM[4:0]          │      clr│                 TRIP[3:0]
-    │     └ ready ────┼───────────────────────┼──► inverter
+ │ reverse-Widlar│    │    │ OTA, Rf/Rg,│ │  │  +  │comp      │◄────┤ 16 taps, 4-bit  │
+ │ cell, divider,│    │    │ trim divider◄─┘  │  − │hysteresis├─► OT │ tree mux        │
+ │ follower, RC  │    │    └─────▲──────┘     │    └──▲──▲────┘     └────────▲────────┘
+ └──┬─────┬──────┘    │    TRIM[4:0]          │    clr│  │set             TRIP[3:0]
+    │     └ ready ────┼───────────────────────┼──► inverter  (held low until the sequencer)
  bias currents        │    ┌───────────────┐  │
                       └───►│ slivet_testbuf│◄─┘
                            │ 2:1 mux, A=1  ├──► TEST
                            └───────────────┘
 ```
 
-This is the first cut of the whole channel in transistors, simulated on the
-schematic. Nothing is drawn yet, and the sequencer (slivet_seq) and the channel
-model are not built.
+The whole channel is in transistors. The core and its filter are drawn
+(layout/slivet_core.py) and judged extracted; the other blocks are simulated
+from their schematics with estimated wire loads. The sequencer (slivet_seq) and
+the channel model are not built.
 
 ## Results
 
@@ -72,19 +76,19 @@ their best figure.
 
 The trim is found at 27 C and 1.80 V in test mode with TSEL high and TRIM = 16:
 TRIM = 16 - round((vamp - vamp27) / (0.5 |S|)), clamped to 0..31, with
-vamp27 = 0.8350 V and S = -4.95 mV/C from the typical corner (bench/constants.spice).
+vamp27 = 0.5300 V and S = +3.995 mV/C from the typical corner (bench/constants.spice).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| slivet_core | netlist/slivet_core.spice | nfet_01v8 and nfet_01v8_lvt pair (x near 3.3), cascoded lvt PMOS mirror, self-biased cascode bias, start-up, ready ramp, 200 kohm and 10 pF filter, three 1 uA bias outputs |
+| slivet_core | netlist/slivet_core.spice, layout/slivet_core.py | reverse-Widlar cell (nfet_01v8 diode, ten nfet_01v8_lvt units on 1.31 Mohm), divider (tap ratio 0.762) and nfet_01v8 follower, cascoded lvt PMOS mirror in a common-centroid array, cascodes on m2's and m3's drains, start-up, ready delay, 200 kohm and 10 pF filter, three 1.1 uA bias outputs |
 | slivet_ota | netlist/slivet_ota.spice | two-stage Miller OTA |
-| slivet_gain | netlist/slivet_gain.spice | OTA as a gain of 5, 32-tap trim divider and its follower (divider typed out by scripts/trimdiv.py) |
+| slivet_gain | netlist/slivet_gain.spice | OTA as a gain of 3.6 with 4.9 pF across Rf (10 kHz), 32-tap trim divider and its follower (divider typed out by scripts/trimdiv.py) |
 | slivet_tripdac | netlist/slivet_tripdac.spice | 16-tap res_high_po string and tree, typed out by scripts/tripdac.py from tests/cases/vamp_typical.csv |
-| slivet_comp | netlist/slivet_comp.spice | weak-inversion PMOS pair, release units switched in while tripped, clear input |
+| slivet_comp | netlist/slivet_comp.spice | weak-inversion lvt NMOS pair, release offset switched in while tripped, clear and set inputs |
 | slivet_testbuf | netlist/slivet_testbuf.spice | 2:1 mux, folded-cascode buffer sensing at the pin, header switch off outside test mode |
-| slivet_channel | netlist/slivet_channel.spice | instances, the ready inverter and estimated wire loads |
+| slivet_channel | netlist/slivet_channel.spice | instances, the ready inverter (kit cell, which takes no junction areas) and estimated wire loads |
 
 The sequencer, slivet_seq, is not built. When it is, its comparator clear must
 work with CLK stopped and with no RST_N pulse: every clocked clear is gated by
@@ -99,15 +103,26 @@ with ngspice 45 and the sky130A kit under $PDK_ROOT. Only a run whose last line
 is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending.
 
-    signoff run signoff/slivet.toml
     make build test
+    signoff run signoff/slivet_core.toml
+    signoff run signoff/slivet.toml
 
-`make build` writes the gm/ID tables (build/gmid) and checks that the typed-out
-netlists match their scripts. `make vamp-curve` and `make nodesets` simulate the
-typical vamp curve and the benches' starting operating points again after a
-block changes. `.ci/run` installs what it needs and runs both commands.
+`make build` writes the gm/ID tables (build/gmid), draws the core
+(build/gds/slivet_core.gds) and checks that the typed-out netlists match their
+scripts. signoff/slivet_core.toml holds the drawn core alone (DRC, LVS,
+extraction, its nonlinearity extracted, and a planted layout fault);
+signoff/slivet.toml holds every row of the specification, with the core taken
+from its layout. `.ci/run` installs what it needs and runs all three commands.
+
+Longer records run outside CI: `make range-crossings` (doc/range_crossings.rst),
+`make trip-all-codes` (doc/trip_all_codes.rst) and `make vamp-curve`, which
+simulates the typical vamp curve that places the trip taps. The committed curve
+holds one false operating point at 75 C, outside the taps' range of 85 to 145 C.
+`python3 scripts/layout_png.py` draws doc/core_layout.png from the layout.
 
 ## Documents
 
 - doc/design_review.rst: the review findings and what covers each.
 - doc/design_failures.rst: each design failure met, with cause and fix.
+- doc/range_crossings.rst, doc/trip_all_codes.rst: the longer records.
+- doc/core_layout.png: the core and its filter.
