@@ -329,3 +329,26 @@ Planted fault that did not reach the drawn core
 
 With the core drawn, a patch to its schematic no longer reaches the simulation. The planted
 start-up fault now patches the schematic and the layout script alike and rebuilds the layout.
+
+Trip bench over its time
+------------------------
+
+With ready delayed past vamp's settling, every decision of the trip bench (an optran power-up
+at one die temperature) must run past ready, and the 16-code bench took 5.4 to 6.3 minutes a
+run against 3. CI now decides rise and release at codes 0, 8 and 15 (59 to 127 s a run),
+holds the analog crossing of all 16 taps in the project's row tap_crossings, and decides all 16
+codes in ``make trip-all-codes`` (Trip points of every code). Predicting each release from the
+code before it, and sliding the bracket by its own width, cut the decisions at tt from 22 to
+15. A first ready timer clamped at 10 V made the trim's plain operating point fail (TEST read
+0.04 to 0.22 V), which the post refused; the timer is now linear with a 100 Mohm leak.
+
+Trip bench runs that give no value
+----------------------------------
+
+In the first clean-clone CI run three ss_cold mismatch runs of the trip bench gave no value:
+sample 1's optran power-up ran for 23 minutes without finishing, sample 14 stopped with too
+small a timestep at 118.9 C, and sample 19's analog sweep did not settle. The other 57 runs
+held trip_error (-2.8 to +3.6 C). The bench is now bounded at 5 minutes, and trip_error stays
+listed until these power-ups complete. Under optran the core's ready also came 25 to 75 us
+later than the sweep's latest in 0 to 3 of every 13 to 19 power-ups; the bench retries such a
+point once, longer.

@@ -24,9 +24,10 @@ Findings on the plan
        vtemp by 7 to 8 C and the trim asks for code 31 to 33 at ff and 0 to 1
        at ss.
      - blocks the design
-     - The pair ratio puts x near 3.3 at 27 C, where the first cut's corner
-       shift is 3 mV (about 3 C). The trim code without mismatch is printed
-       by the trip bench.
+     - The reverse-Widlar core's follower is nfet_01v8, so the process
+       corners move vtemp by under 1 C; the resistor corner moves it -5.4 and
+       +7.1 C, which the trim takes (codes 28 and 2 at ss_cold and ff_hot).
+       The trim code is printed by the trip bench.
      - trip bench, trip_error at tt, ss_cold and ff_hot with 20 samples;
        trim_code printed in every run.
    * - 2
@@ -61,17 +62,17 @@ Findings on the plan
    * - 6
      - A 5 uA core reaches the 10 uA start-up ceiling at ss and -40 C.
      - risk
-     - The cell carries 3.9 uA at 27 C (6.1 uA at ss and -40 C, 2.5 uA at ff
-       and 150 C, schematic, startup bench in `signoff run`); the blocks' biases are sized for a third of
-       nominal.
+     - The cell carries 2.2 uA at tt, 1.7 uA at ss_cold and 3.3 uA at
+       ff_hot (startup bench, extracted core).
      - startup bench, startup_core_current at both ramps.
    * - 7
      - The flavours' mobility exponents differ, so the pair ratio drifts and
        the output bends.
      - risk
-     - Not fixed. The first cut bends by 20 to 25 C, far beyond the square-law
-       estimate; see Design failures, core nonlinearity.
-     - core bench, core_nonlinearity (open).
+     - The equal-gate pair was replaced by the reverse-Widlar cell, whose
+       divider and follower take the bend out (0.83 to 1.18 C, extracted);
+       see finding R1.
+     - core bench, core_nonlinearity.
    * - 8
      - 50 dB of supply rejection does not fit the 0.5 C supply allocation.
      - risk

@@ -34,32 +34,51 @@ the channel model are not built.
 
 ## Results
 
-Figures are from `signoff run signoff/slivet.toml` (SIGNOFF OPEN, 37 minutes on
-8 cores) and `signoff sim signoff/slivet.toml BENCH --corner tt`, on the
-schematic with estimated wire loads, at tt, 27 C and 1.80 V unless the row sets
-the temperature or a corner is named. Rows not met are in signoff/pending with
-their best figure.
+Figures are from `.ci/run` on a clean clone of commit 6d6616d (`signoff run signoff/slivet_core.toml` SIGNOFF PASS, `signoff run
+signoff/slivet.toml` SIGNOFF OPEN, 20 minutes for the whole of .ci/run on 8
+cores, 17 minutes for the spec rows and 1.5 minutes for the planted fault).
+Every row of slivet.toml takes the core from its extracted layout and the other
+blocks from their schematics with estimated wire loads. Values are tt / ss_cold /
+ff_hot unless the row sets its own corners. Rows not met are in signoff/pending.
 
-| Row | Limit | Figure (tt unless a corner is named) | Bench | Source |
+| Row | Limit | Figure | Bench | Source |
 |---|---|---|---|---|
-| core_nonlinearity | at most 1.5 C | 21.5 C | core | schematic |
-| core_supply_shift | at most 1.0 C | 0.72 C | core | schematic |
-| startup_core_current | 1 to 10 uA | 3.93 uA | startup, 1 us and 10 ms ramps | schematic |
-| startup_share | at most 1% | 0.013% | startup | schematic |
-| operating_points | exactly 1 | 1 | oppoints | schematic |
-| gain_output_low | at least 0.2 V | 0.338 V | gain | schematic |
-| gain_output_high | at most 1.4 V | 1.265 V | gain | schematic |
-| trim_step | 0.25 to 0.75 C | 0.49 to 0.56 C | gain, all 32 codes | schematic |
-| gain_stability | at least 45 deg | 65.4 deg (follower; gain loop 77.0) | gainloop | schematic |
-| follower_stability (own row) | at least 45 deg | 65.4 deg | gainloop | schematic |
-| trip_error | within 5 C | +0.18 C without mismatch; -7.5 to +7.6 C over 20 mismatch samples; +14.5 C at ff_hot, code 15 | trip, all 16 codes | schematic |
-| hysteresis | 7 to 13 C | 7.8 C worst; 18.3 C at ff_hot, code 15 | trip, all 16 codes | schematic |
-| noise | at most 0.2 C rms | 0.141 C | noise, .noise estimate | schematic |
-| test_current | at most 100 uA | 42.8 uA | current | schematic |
-| test_pin | within 2 mV | 0.21 mV worst, at 150 C | testpin, -40, 27 and 150 C | schematic |
-| buffer_stability | at least 45 deg | 66.2 deg | bufloop | schematic |
-| function_typical | within 1 code | 0 codes at 95 and 135 C | channel, 95 and 135 C | schematic |
-| function_corners | within 1 code | +1 code at ss_cold, -1 code at ff_hot (135 C) | channel | schematic |
+| core_nonlinearity | at most 1.5 C | 0.83 / 1.18 / 1.07 C (core alone: 0.84 / 1.16 / 1.08 C) | core; slivet_core.toml core | extracted |
+| core_nonlinearity (schematic) | at most 1.5 C | 0.83 / 1.17 / 1.07 C | scratch sweep of the core with diode loads | schematic |
+| core_nonlinearity_typical (stretch) | at most 0.5 C | 0.83 C, missed | core | extracted |
+| core_supply_shift | at most 1.0 C | 0.09 / 0.07 / 0.19 C | core | extracted |
+| startup_core_current | 1 to 10 uA | 2.20 / 1.71 / 3.27 uA, both ramps | startup | extracted |
+| startup_share | at most 1% | 0.0096 / 0.0004 / 0.24% | startup | extracted |
+| operating_points | exactly 1 | 1 / 1 / 1 | oppoints | extracted |
+| gain_output_low | at least 0.2 V | 0.234 / 0.213 / 0.260 V | gain | extracted core |
+| gain_output_high | at most 1.4 V | 1.049 / 1.019 / 1.088 V | gain | extracted core |
+| trim_step | 0.25 to 0.75 C | 0.487 to 0.519 / 0.506 to 0.559 / 0.466 to 0.479 C | gain, 32 codes at 85 and 145 C | extracted core |
+| gain_stability, follower_stability | at least 45 deg | 60.4 deg worst (follower); amplifier 79 to 95 deg | gainloop, double injection | schematic |
+| trip_error | within 5 C | +0.61 / +2.59 / -1.95 C; 20 samples tt +0.17 to +1.69 C, 17 of 20 ss_cold +2.00 to +3.60 C, 20 ff_hot -2.82 to -1.40 C | trip, codes 0, 8, 15 | extracted core |
+| hysteresis | 7 to 13 C | 10.98 / 11.11 / 9.24 C worst | trip | extracted core |
+| tap_crossings (project row) | within 5 C | 0.73 / 2.59 / -1.95 C, all 16 taps | trip | extracted core |
+| noise | at most 0.2 C | 0.038 / 0.041 / 0.049 C at 27 / 85 / 145 C, tt | noise | extracted core |
+| test_current | at most 100 uA | 35.5 uA, tt | current | extracted core |
+| test_pin | within 2 mV | 0.061 mV worst, -40 / 27 / 150 C | testpin | extracted core |
+| buffer_stability | at least 45 deg | 85.7 / 90.6 / 81.3 deg | bufloop | extracted core |
+| function_typical, function_corners | within 1 code | 0 codes at 95 and 135 C, every corner | channel | extracted core |
+
+The core gives +1.101 / +1.086 / +1.123 mV/C, vtemp 0.1197 / 0.1926 / 0.3289 V
+at -40 / 27 / 150 C at tt (0.1144 / 0.1866 / 0.3208 V at ss_cold, 0.1264 /
+0.2004 / 0.3398 V at ff_hot), and draws 4.98 / 4.39 / 5.86 uA from VDD at 27 C,
+bias outputs included (core bench). Its untrimmed corner shift is -5.4 C at
+ss_cold and +7.1 C at ff_hot, set by the resistor corner; the trim codes chosen
+without mismatch are 17 / 28 / 2, and 13 to 20 / 24 to 31 / 0 to 5 over the
+mismatch samples, so the ss_cold and ff_hot samples reach the ends of the range.
+The core's own offset is 0.9 mV sigma at vtemp (0.81 C, 20 samples at tt,
+scratch run). Its hot end leans on junction leakage: see Design failures,
+Reverse-Widlar core.
+
+The core and its filter are clean in Magic's and KLayout's DRC and match the
+schematic in netgen (`signoff run signoff/slivet_core.toml`, SIGNOFF PASS,
+45,900 um2 of bounding box, 236 by 191 um against the plan's 200 by 200 um), and the planted
+layout fault (a mirror unit on the wrong branch) fails LVS. The planted
+circuit fault (the start-up injector's gate on vss) fails operating_points.
 
 ## Pins
 
