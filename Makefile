@@ -31,7 +31,7 @@ vamp-curve:
 
 # the ranges' crossings, outside CI; results are recorded in doc/range_crossings.rst
 range-crossings: layout
-	signoff run signoff/crossings.toml
+	signoff run records/crossings.toml
 
 # rise and release of every trip code at the three corners, outside CI; results are recorded in
 # doc/trip_all_codes.rst

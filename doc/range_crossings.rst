@@ -5,7 +5,7 @@ The locked corners pair slow transistors with the cold end and the high passives
 transistors with the hot end and the low passives. These runs take each block's shortest
 benches where those ranges cross: slow transistors hot, fast transistors cold at the low
 supply, and the passives at the opposite extreme to the transistors. They run outside CI with
-``make range-crossings``, which runs ``signoff run signoff/crossings.toml`` (its limits are the
+``make range-crossings``, which runs ``signoff run records/crossings.toml`` (its limits are the
 specification's rows, copied for these corners). The core is the extracted layout; the other
 blocks are schematic. Figures below are from that run on 2026-12-24, at the commit that adds
 this file.

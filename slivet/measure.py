@@ -40,20 +40,15 @@ def read_columns(path, count):
 
 def read_flag(path, name):
     """A 0/1 flag that a deck printed as `name = value`; missing or garbled fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such record")
-    for line in path.read_text().splitlines():
-        parts = [part.strip() for part in line.split("=")]
-        if len(parts) == 2 and parts[0] == name:
-            try:
-                value = float(parts[1])
-            except ValueError:
-                break
-            if value in (0.0, 1.0):
-                return bool(value)
-            break
-    raise MeasurementError(f"{path}: no 0 or 1 value for {name}")
+    try:
+        value = read_number(path, name)
+    except MeasurementError as error:
+        if not Path(path).is_file():
+            raise
+        raise MeasurementError(f"{path}: no 0 or 1 value for {name}") from error
+    if value not in (0.0, 1.0):
+        raise MeasurementError(f"{path}: no 0 or 1 value for {name}")
+    return bool(value)
 
 
 def _checked(x, y, least=2):

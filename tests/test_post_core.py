@@ -3,21 +3,9 @@ import pytest
 
 from slivet import post
 from slivet.measure import MeasurementError
+from records import figures, write_record
 
 TEMP = np.arange(-40.0, 151.0, 10.0)
-
-
-def write_record(path, x, *columns):
-    rows = [" ".join(f"{x[k]:.10e} {column[k]:.10e}" for column in columns) for k in range(len(x))]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = (part.strip() for part in line.split("="))
-        found[name] = float(value)
-    return found
 
 
 def vtemp(temp, slope=1.1e-3, curvature=0.0, offset=0.0):

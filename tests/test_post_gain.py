@@ -5,19 +5,7 @@ import pytest
 
 from slivet import measure, post
 from slivet.measure import MeasurementError
-
-
-def write_record(path, x, *columns):
-    rows = [" ".join(f"{x[k]:.10e} {column[k]:.10e}" for column in columns) for k in range(len(x))]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def figures(capsys):
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = (part.strip() for part in line.split("="))
-        found.setdefault(name, []).append(float(value))
-    return found
+from records import every_figure as figures, write_record
 
 
 # double injection

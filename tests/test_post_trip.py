@@ -3,6 +3,7 @@ import pytest
 
 from slivet import measure, post
 from slivet.measure import MeasurementError
+from records import figures
 
 HIGH = 1.8
 
@@ -10,14 +11,6 @@ HIGH = 1.8
 def decisions(edge, points, high=HIGH):
     temp = np.asarray(points, float)
     return temp, np.where(temp > edge, high, 0.0)
-
-
-def figures(capsys):
-    values = {}
-    for line in capsys.readouterr().out.splitlines():
-        name, value = (part.strip() for part in line.split("="))
-        values[name] = float(value)
-    return values
 
 
 def write_search(path, edge, center, width=0.3):
