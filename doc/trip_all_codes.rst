@@ -11,7 +11,9 @@ and the same search, at the three corners and without mismatch. It is made outsi
 
 which runs ``signoff sim signoff/slivet.toml trip --corner tt,ss_cold,ff_hot --samples 0 -j 1
 --at all_codes=1``. The core is simulated from its extracted layout and the other blocks from
-their schematics.
+their schematics. The tables below come from that deck and those arguments on 2026-12-24: the tt
+table from the make target's command, the ss_cold and ff_hot tables from the same command run
+one corner at a time into a scratch folder; the make target itself was not run end to end.
 
 Method
 ------
