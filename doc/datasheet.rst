@@ -20,7 +20,7 @@ divider from the gate with an nfet_01v8 follower removes most of the curvature
 and the threshold corner. The core is self-biased, cascoded, and started by an
 injector that turns off once the cell runs. A 200 kohm and 10 pF filter
 (res_high_po and cap_mim_m3_1) sits at its output, and a delayed ready output
-rises 150 us or more after power-up.
+rises 150 us or more after the core starts.
 
 A non-inverting gain stage (two-stage Miller OTA, gain 3.6, about 10 kHz)
 scales vtemp and shifts it by an offset from a 32-tap trim divider on VREF,
@@ -58,8 +58,11 @@ Block diagram
                                             TEST      TEST_EN, CLK, RST_N
 
 The clr input of the comparator is the sequencer's clear ANDed with ready
-(a kit nand2b cell), so the comparator is held untripped until the core has
-settled.
+(a kit nand2b cell), so the comparator is held untripped until ready rises.
+ready is a delay from the core's start, not a supply monitor. In a slow supply
+ramp it can rise before VDD reaches 1.62 V, and OT can then pulse high while
+VDD is below its range, even on a cold die. OT is valid once VDD is within its
+range.
 
 Pins
 ----
@@ -75,7 +78,12 @@ Pins
      - 1.62 to 1.98 V
    * - VREF
      - analog in
-     - PMIC reference for the trip string and the trim divider, 1.2 V
+     - PMIC reference for the trip string and the trim divider, 1.2 V, which
+       must be at 1.2 V before VDD rises. The channel fails if VREF rises with
+       VDD, because a die inside the hysteresis window can then power up with
+       OT high. Both loads are resistive to VSS and every trip scales with
+       VREF, so the trip figures hold for a source resistance of at most
+       100 ohm.
    * - TRIP[3:0]
      - in
      - trip code, trip at 85 + 4 x code C

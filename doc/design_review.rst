@@ -237,3 +237,10 @@ findings changed the core and the benches.
        cooled to 100 C) and its planted fault; sequencer bench, the project's
        rows exit_load_clear and exit_load_set at 115 C with TRIP 8 at every
        corner.
+   * - R11
+     - Datasheet took ready for a supply monitor and gave VREF no sequencing
+       or source limit.
+     - documents wrong
+     - Datasheet and README state ready's limits, VREF up before VDD, 100 ohm
+       source at most.
+     - none, no bench ramps VREF with VDD.

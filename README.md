@@ -111,12 +111,12 @@ comparator in place of the held OT fails logic_bench.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF | analog in | reference for the trip string and the trim divider, 1.2 V |
+| VREF | analog in | reference for the trip string and the trim divider, 1.2 V, which must be at 1.2 V before VDD rises. The channel fails if VREF rises with VDD, because a die inside the hysteresis window can then power up with OT high. Both loads are resistive to VSS and every trip scales with VREF, so the trip figures hold for a source resistance of at most 100 ohm |
 | TRIP[3:0] | in | trip code, trip at 85 + 4 x code C |
 | TRIM[4:0] | in | one-point trim, 0.5 C a step, code 16 is no shift |
 | TEST_EN | in | test mode: buffer on, TEST driven |
 | TSEL | in | TEST source: 0 filtered core output (vtemp), 1 gain-stage output (vamp) |
-| OT | out | over-temperature, high when hot |
+| OT | out | over-temperature, high when hot, valid once VDD is within its range |
 | TEST | analog out | buffered vtemp or vamp in test mode, high impedance otherwise |
 
 The trim is found at 27 C and 1.80 V in test mode with TSEL high and TRIM = 16:
