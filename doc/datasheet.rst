@@ -78,10 +78,10 @@ Pins
      - 1.62 to 1.98 V
    * - VREF
      - analog in
-     - PMIC reference for the trip string and the trim divider, 1.2 V, which
-       must be at 1.2 V before VDD rises. The channel fails if VREF rises with
-       VDD, because a die inside the hysteresis window can then power up with
-       OT high. Both loads are resistive to VSS and every trip scales with
+     - PMIC reference for the trip string and the trim divider, 1.2 V and
+       settled before VDD rises. The channel fails if VREF rises with VDD,
+       because a die inside the hysteresis window can then power up with OT
+       high. Both loads are resistive to VSS and every trip scales with
        VREF, so the trip figures hold for a source resistance of at most
        100 ohm.
    * - TRIP[3:0]

@@ -238,9 +238,8 @@ findings changed the core and the benches.
        rows exit_load_clear and exit_load_set at 115 C with TRIP 8 at every
        corner.
    * - R11
-     - Datasheet took ready for a supply monitor and gave VREF no sequencing
-       or source limit.
+     - Datasheet held the comparator until the core settled, and gave VREF no
+       sequencing or source limit.
      - documents wrong
-     - Datasheet and README state ready's limits, VREF up before VDD, 100 ohm
-       source at most.
+     - ready stated as a delay, VREF up before VDD, 100 ohm source at most.
      - none, no bench ramps VREF with VDD.

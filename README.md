@@ -111,7 +111,7 @@ comparator in place of the held OT fails logic_bench.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VREF | analog in | reference for the trip string and the trim divider, 1.2 V, which must be at 1.2 V before VDD rises. The channel fails if VREF rises with VDD, because a die inside the hysteresis window can then power up with OT high. Both loads are resistive to VSS and every trip scales with VREF, so the trip figures hold for a source resistance of at most 100 ohm |
+| VREF | analog in | reference for the trip string and the trim divider, 1.2 V and settled before VDD rises. The channel fails if VREF rises with VDD, because a die inside the hysteresis window can then power up with OT high. Both loads are resistive to VSS and every trip scales with VREF, so the trip figures hold for a source resistance of at most 100 ohm |
 | TRIP[3:0] | in | trip code, trip at 85 + 4 x code C |
 | TRIM[4:0] | in | one-point trim, 0.5 C a step, code 16 is no shift |
 | TEST_EN | in | test mode: buffer on, TEST driven |
