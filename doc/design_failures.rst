@@ -373,6 +373,19 @@ retry of a failed decision point inside the deck, 0.01 C away with half the optr
 completed the tt sample 2 run, but ngspice had already logged the failed point as an error,
 which fails the run in signoff, so that retry was not kept either. The row stays pending.
 
+Benches over the CI time
+------------------------
+
+In the clean-clone CI run of 3aa2ba6 (extracted core, schematic blocks, 8 ngspice runs at a
+time) .ci/run took 44.4 minutes, and the slivet configuration's spec rows 2152 s and its faults
+380 s, against 30 minutes for the whole run and 3 minutes for each bench run. The startup bench's
+10 ms ramp at ff_hot took 908 s, the gain bench 298 to 367 s, the trip bench 80 to 295 s with
+one run stopped at its 5-minute time-out, and the sequencer bench 159 to 209 s. Run alone on an
+idle machine (``signoff sim``, one ngspice thread a run), the startup run took 691 s for 5944
+points of the whole channel over 10.3 ms, and the gain run at tt 240 s for its 32 trim codes at
+two temperatures. The CI run of e089444 took 17.6 minutes. The benches are not yet shortened,
+and the miss is listed in signoff/pending.
+
 Exit load lost to the amplifier's turn
 --------------------------------------
 
